@@ -1,0 +1,44 @@
+# vernotch
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNERS := tt ss_cold ss_hot ff_hot
+BLOCK_BENCHES := ota integrator_step comparator startup
+MODE ?= fast
+
+.PHONY: all setup test typ corners mc check clean
+
+all: check
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	mkdir -p build
+	iverilog -g2012 -o build/sequencer.vvp rtl/sequencer.sv
+
+test: setup
+	$(PYTHON) -m pytest -v tests
+
+typ: setup
+ifeq ($(MODE),fast)
+	$(SIGNOFF) sim signoff/vernotch.toml modulator --corner tt
+else
+	@echo "only MODE=fast has a whole-modulator bench so far"; exit 1
+endif
+
+corners: setup
+	for corner in $(CORNERS); do \
+		for bench in $(BLOCK_BENCHES); do \
+			$(SIGNOFF) sim signoff/vernotch.toml $$bench --corner $$corner || exit 1; \
+		done; \
+	done
+
+mc: setup
+	$(SIGNOFF) sim signoff/vernotch.toml comparator --corner tt --samples 30
+
+check: test
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+clean:
+	rm -rf build

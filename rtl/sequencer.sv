@@ -1,0 +1,115 @@
+// vernotch calibration sequencer
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter int WINDOW = 4096,
+    parameter int HOLDOFF = 2
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [14:0] therm,
+    input  logic        cal_en,
+    output logic [17:0] element_up,
+    output logic [17:0] element_down,
+    output logic        chop,
+    output logic [4:0]  unit_under_test,
+    output logic [19:0] table_data,
+    output logic        table_valid
+);
+
+    localparam int RING = 17;
+    localparam int HALF = WINDOW / 2;
+    localparam longint WEIGHT_SUM = longint'(HALF) * (HALF + 1);
+    localparam int SHIFT = 16;
+    // The dump divides by the window's sum, a constant, so it is a multiply by its rounded reciprocal.
+    localparam longint RECIPROCAL = ((64'd1 << (16 + SHIFT)) + WEIGHT_SUM / 2) / WEIGHT_SUM;
+    localparam logic signed [33:0] FACTOR = 34'(RECIPROCAL);
+    localparam int COUNT_W = $clog2(HOLDOFF + WINDOW + 1);
+    localparam int ACC_W = $clog2(WEIGHT_SUM * 15) + 2;
+
+    logic [4:0] code;
+    logic chop_delayed;
+    logic [COUNT_W-1:0] count;
+    logic signed [ACC_W-1:0] accumulator;
+
+    // count the comparators that tripped
+    always_comb begin
+        code = '0;
+        for (int k = 0; k < 15; k++)
+            code = code + 5'(therm[k]);
+    end
+
+    // map ring positions to elements
+    always_comb begin
+        element_up = '0;
+        element_down = '0;
+        for (int element = 0; element < RING; element++) begin
+            int position;
+            position = (element - int'(unit_under_test) - 1 + 2 * RING) % RING;
+            if (element == int'(unit_under_test)) begin
+                element_up[element] = chop;
+                element_down[element] = ~chop;
+            end else if (position < 15) begin
+                element_up[element] = position < int'(code);
+                element_down[element] = position >= int'(code);
+            end
+        end
+        element_up[17] = ~chop;
+        element_down[17] = chop;
+    end
+
+    // weight and demodulate one code
+    logic [COUNT_W-1:0] index;
+    logic [COUNT_W-1:0] weight;
+    logic signed [5:0] level;
+    logic signed [ACC_W-1:0] term;
+    logic signed [ACC_W-1:0] total;
+    logic signed [ACC_W+33:0] scaled;
+
+    always_comb begin
+        index = count - COUNT_W'(HOLDOFF);
+        weight = (index < COUNT_W'(HALF)) ? index + 1'b1 : COUNT_W'(WINDOW) - index;
+        level = $signed({1'b0, code, 1'b0}) - 6'sd15;
+        term = $signed({1'b0, weight}) * (chop_delayed ? level : -level);
+        total = accumulator + term;
+        scaled = ((ACC_W + 34)'(total) * FACTOR + (1 <<< (SHIFT - 1))) >>> SHIFT;
+    end
+
+    wire measuring = count >= COUNT_W'(HOLDOFF) && count < COUNT_W'(HOLDOFF + WINDOW);
+    wire dumping = count == COUNT_W'(HOLDOFF + WINDOW - 1);
+    wire advancing = count == COUNT_W'(HOLDOFF + WINDOW);
+
+    // chop, integrate and dump, rotate
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            chop <= 1'b0;
+            chop_delayed <= 1'b0;
+            unit_under_test <= '0;
+            count <= '0;
+            accumulator <= '0;
+            table_data <= '0;
+            table_valid <= 1'b0;
+        end else begin
+            chop <= ~chop;
+            chop_delayed <= chop;
+            table_valid <= 1'b0;
+            if (!cal_en) begin
+                count <= '0;
+                accumulator <= '0;
+            end else begin
+                if (measuring)
+                    accumulator <= dumping ? '0 : total;
+                if (dumping) begin
+                    table_data <= scaled[19:0];
+                    table_valid <= 1'b1;
+                end
+                if (advancing) begin
+                    unit_under_test <= (unit_under_test == 5'(RING - 1)) ? '0 : unit_under_test + 1'b1;
+                    count <= '0;
+                end else
+                    count <= count + 1'b1;
+            end
+        end
+    end
+
+endmodule

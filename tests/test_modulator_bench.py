@@ -1,0 +1,85 @@
+"""Helpers of the whole-modulator bench"""
+
+import numpy as np
+import pytest
+
+from vernotch import calibration, modulator_bench as bench
+
+NETLIST = """.subckt dac a b
+XC0P t0p b0p cap_cmim w=8.68u l=8.68u
+XC0N t0n b0n cap_cmim w=8.68u l=8.68u
+XC10P t10p b10p cap_cmim w=8.68u l=8.68u
+.ends
+"""
+
+
+def test_plant_widens_both_halves_only():
+    planted = bench.plant(NETLIST)
+    print(planted)
+    assert planted.count("w={1.1*8.68u}") == 2
+    assert "XC10P t10p b10p cap_cmim w=8.68u" in planted
+
+
+def test_plant_refuses_a_missing_half():
+    with pytest.raises(bench.BenchError):
+        bench.plant(NETLIST.replace("XC0N", "XC9N"))
+
+
+def test_stimulus_timing():
+    stimulus = bench.Stimulus(276, 50e-9)
+    assert stimulus.edge(0) == pytest.approx(25e-9)
+    assert stimulus.frequency == pytest.approx(20e6 * 3 / 256)
+    summation, integrator, start = stimulus.ideal_inputs()
+    assert start == pytest.approx(10 ** (-3 / 20), rel=1e-9)
+    assert np.abs(summation).max() == pytest.approx(10 ** (-3 / 20), rel=1e-3)
+
+
+def synthetic_vectors(stimulus, codes, chops, units, writes, vddd=1.2):
+    """Logic levels that change 2 ns after each edge, as the flash and sequencer do."""
+    times = np.sort(np.r_[stimulus.edge(np.arange(stimulus.cycles + 1)) + 1.99e-9,
+                          stimulus.edge(np.arange(stimulus.cycles + 1)) + 2e-9,
+                          stimulus.edge(np.arange(stimulus.cycles + 1)) + 3e-9, 0.0])
+    cycle = np.clip(np.searchsorted(stimulus.edge(np.arange(stimulus.cycles + 1)) + 2e-9, times, "right") - 1, 0,
+                    stimulus.cycles - 1)
+    vectors = {"time": times}
+    for k in range(15):
+        vectors[f"v(t{k})"] = vddd * (codes[cycle] > k)
+    vectors["v(chop)"] = vddd * chops[cycle]
+    for k in range(5):
+        vectors[f"v(unit{k})"] = vddd * ((units[cycle] >> k) & 1)
+    valid = np.zeros(stimulus.cycles, int)
+    words = np.zeros(stimulus.cycles, int)
+    for where, word in writes:
+        valid[where], words[where] = 1, word
+    vectors["v(table_valid)"] = vddd * valid[cycle]
+    for k in range(20):
+        vectors[f"v(table{k})"] = vddd * ((words[cycle] >> k) & 1)
+    return vectors
+
+
+def test_sample_reads_each_cycle():
+    stimulus = bench.Stimulus(20, 50e-9)
+    generator = np.random.default_rng(1)
+    codes = generator.integers(0, 16, 20)
+    chops = np.arange(20) % 2
+    units = np.r_[np.zeros(10, int), np.ones(10, int)]
+    word = calibration.table_word(-1651, 256)
+    vectors = synthetic_vectors(stimulus, codes, chops, units, [(9, word)])
+    got_codes, got_chops, got_units, writes = bench.sample(vectors, stimulus, 1.2)
+    assert np.array_equal(got_codes, codes) and np.array_equal(got_chops, chops)
+    assert np.array_equal(got_units, units)
+    assert writes == [(9, 0, pytest.approx(-0.1, abs=1e-4))]
+
+
+def test_sample_refuses_a_short_run():
+    stimulus = bench.Stimulus(20, 50e-9)
+    vectors = synthetic_vectors(stimulus, np.zeros(20, int), np.zeros(20, int), np.zeros(20, int), [])
+    keep = vectors["time"] < stimulus.edge(15)
+    with pytest.raises(bench.BenchError):
+        bench.sample({name: value[keep] for name, value in vectors.items()}, stimulus, 1.2)
+
+
+def test_leading_matches():
+    assert bench.leading_matches([1, 2, 3, 4], [1, 2, 5, 4]) == 2
+    assert bench.leading_matches([1, 2], [1, 2]) == 2
+    assert bench.leading_matches([0, 2], [1, 2]) == 0

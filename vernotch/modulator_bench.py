@@ -1,0 +1,241 @@
+"""Whole-modulator bench on transistors"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import calibration, loop, rawfile, spectrum
+
+ROOT = Path(__file__).resolve().parents[1]
+PARENTS = ["integrator1", "integrator2", "resonator", "flash", "vernotch"]
+FULL_SCALE = 0.70
+INPUT_COMMON_MODE = 0.55
+SOURCE_OHMS = 1000
+REFERENCE_OHMS = 10
+RECORD = 256
+SIGNAL_BIN = 3
+SETTLE = 16
+WINDOW = 256
+PLANTED_ELEMENT = 0
+PLANTED_ERROR = 0.10
+CAL_START = SETTLE - 1
+HOLDOFF = 2
+FIRST_SAMPLE = CAL_START + HOLDOFF
+
+
+class BenchError(RuntimeError):
+    """The bench could not produce its figures."""
+
+
+def progress(message):
+    print(f"modulator: {message}", file=sys.stderr, flush=True)
+
+
+def plant(netlist, element=PLANTED_ELEMENT, factor=1 + PLANTED_ERROR):
+    """Scale both halves of one DAC element, by width, in a copy of the netlist."""
+    found = 0
+
+    def widen(match):
+        nonlocal found
+        found += 1
+        return f"{match[1]}w={{{factor}*{match[2]}}}"
+
+    text = re.sub(rf"(?im)^(xc{element}[pn]\s.*?\bcap_cmim\b.*?)\bw\s*=\s*(\S+)", widen, netlist)
+    if found != 2:
+        raise BenchError(f"found {found} halves of DAC element {element} (XC{element}P, XC{element}N), not 2")
+    return text
+
+
+class Stimulus:
+    """Clock, reset, calibration enable and the tone, on one time base."""
+
+    def __init__(self, cycles, period, amplitude_dbfs=-3.0, phase=np.pi / 2):
+        self.cycles = cycles
+        self.period = period
+        self.amplitude = FULL_SCALE * 10 ** (amplitude_dbfs / 20)
+        self.frequency = SIGNAL_BIN / (RECORD * period)
+        self.phase = phase
+
+    def edge(self, cycle):
+        """Time of the rising clock edge that starts a cycle; cycle 0 starts half a period in."""
+        return self.period / 2 + cycle * self.period
+
+    def differential(self, times):
+        return self.amplitude * np.sin(2 * np.pi * self.frequency * (np.asarray(times) - self.edge(0)) + self.phase)
+
+    def ideal_inputs(self):
+        """Input in full-scale units at the end of phi2 and of phi1 of every cycle, and before cycle 0."""
+        ends = self.edge(np.arange(self.cycles) + 1)
+        return (self.differential(ends) / FULL_SCALE, self.differential(ends - self.period / 2) / FULL_SCALE,
+                float(self.differential(self.edge(0))) / FULL_SCALE)
+
+    def stop(self):
+        return self.edge(self.cycles) + 1e-9
+
+
+def deck(stimulus, vdd, vddd, header, netlist, raw):
+    period = stimulus.period
+    degrees = np.degrees(stimulus.phase - 2 * np.pi * stimulus.frequency * stimulus.edge(0))
+    half = stimulus.amplitude / 2
+    therm = " ".join(f"t{k}" for k in range(15))
+    therm_down = " ".join(f"t{k}" for k in reversed(range(15)))
+    up = " ".join(f"up{k}" for k in range(18))
+    down = " ".join(f"dn{k}" for k in range(18))
+    outputs = [*(f"up{k}" for k in reversed(range(18))), *(f"dn{k}" for k in reversed(range(18))), "chop",
+               *(f"unit{k}" for k in reversed(range(5))), *(f"table{k}" for k in reversed(range(20))), "table_valid"]
+    release = stimulus.edge(0) + period / 4
+    enable = stimulus.edge(CAL_START) + period / 4
+    includes = "\n".join(f".include {ROOT}/cells/{name}.sp" for name in PARENTS)
+    saved = " ".join([f"v(t{k})" for k in range(15)] + [f"v({name})" for name in outputs[36:]] +
+                     ["v(clk)", "vdda#branch", "vddd#branch",
+                      "v(xdut.i1p)", "v(xdut.i1n)", "v(xdut.i2p)", "v(xdut.i2n)", "v(xdut.rp)", "v(xdut.rn)",
+                      "v(xdut.wp)", "v(xdut.wn)"])
+    return f"""vernotch whole modulator
+.include {header}
+.include {netlist}
+{includes}
+
+* supplies and references from the bench
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vrefp_source refp_source 0 0.9
+rrefp refp_source vrefp {REFERENCE_OHMS}
+vrefn_source refn_source 0 0.2
+rrefn refn_source vrefn {REFERENCE_OHMS}
+vcm_source cm_source 0 0.55
+rcm cm_source vcm {REFERENCE_OHMS}
+
+* tone through the source impedance
+vinp_source inp_source 0 sin({INPUT_COMMON_MODE} {half:.6g} {stimulus.frequency:.9g} 0 0 {degrees:.6f})
+rinp inp_source inp {SOURCE_OHMS}
+vinn_source inn_source 0 sin({INPUT_COMMON_MODE} {half:.6g} {stimulus.frequency:.9g} 0 0 {degrees + 180:.6f})
+rinn inn_source inn {SOURCE_OHMS}
+
+* clock, reset, calibration, fast mode
+vclk clk 0 pulse(0 {vddd} {stimulus.edge(0) - 100e-12:.6g} 200p 200p {period / 2 - 200e-12:.6g} {period:.6g})
+vreset rst_n 0 pwl(0 0 {release:.6g} 0 {release + 200e-12:.6g} {vddd})
+vcalibrate cal_en 0 pwl(0 0 {enable:.6g} 0 {enable + 200e-12:.6g} {vddd})
+vmode osr32 0 0
+
+xdut vdda vddd 0 inp inn vrefp vrefn vcm clk osr32 {therm} {up} {down} vernotch
+
+* sequencer in Icarus behind bridges
+ainputs [clk rst_n cal_en {therm_down}] [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split())}] to_logic
+.model to_logic adc_bridge in_low={vddd / 2:.4g} in_high={vddd / 2:.4g} rise_delay=50p fall_delay=50p
+asequencer [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split())}] [{" ".join("d_" + n for n in outputs)}] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer"] delay=10p
+aoutputs [{" ".join("d_" + n for n in outputs)}] [{" ".join(outputs)}] to_levels
+.model to_levels dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
+
+.control
+save {saved}
+tran 0.1n {stimulus.stop():.6g} 0 1n
+write {raw}
+.endc
+.end
+"""
+
+
+def sample(vectors, stimulus, vddd):
+    """Codes, chop bits, units and table writes, read 1 ns before each cycle's closing edge."""
+    times = vectors["time"]
+    instants = stimulus.edge(np.arange(stimulus.cycles) + 1) - 1e-9
+    if times[-1] < instants[-1]:
+        raise BenchError(f"the transient stopped at {times[-1]:.4g} s, before {instants[-1]:.4g} s")
+
+    def bits(name):
+        return (np.interp(instants, times, vectors[f"v({name})"]) > vddd / 2).astype(int)
+
+    codes = sum(bits(f"t{k}") for k in range(15))
+    chops = bits("chop")
+    units = sum(bits(f"unit{k}") << k for k in range(5))
+    valid = bits("table_valid")
+    words = sum(bits(f"table{k}") << k for k in range(20))
+    writes = [(cycle, int(units[cycle]), calibration.table_lsb(words[cycle])) for cycle in np.flatnonzero(valid)]
+    return codes, chops, units, writes
+
+
+def leading_matches(first, second):
+    differ = np.flatnonzero(np.asarray(first) != np.asarray(second))
+    return int(differ[0]) if len(differ) else len(first)
+
+
+def power(vectors, stimulus, vdd, vddd):
+    times = vectors["time"]
+    start, stop = stimulus.edge(SETTLE), stimulus.edge(stimulus.cycles - 1)
+    inside = (times >= start) & (times <= stop)
+
+    def average(current):
+        return np.trapezoid(current[inside], times[inside]) / (times[inside][-1] - times[inside][0])
+
+    return -(average(vectors["vdda#branch"]) * vdd + average(vectors["vddd#branch"]) * vddd)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cycles", type=int, default=FIRST_SAMPLE + WINDOW + 2)
+    options = parser.parse_args(argv)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+    stimulus = Stimulus(options.cycles, 50e-9)
+
+    progress(f"planting a {PLANTED_ERROR:.0%} error in DAC element {PLANTED_ELEMENT}")
+    netlist = folder / "planted.spice"
+    netlist.write_text(plant(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+
+    progress("compiling the sequencer")
+    subprocess.run(["iverilog", "-g2012", f"-Psequencer_cosim.WINDOW={WINDOW}", "-o", str(folder / "sequencer"),
+                    str(ROOT / "benches/sequencer_cosim.sv"), str(ROOT / "rtl/sequencer.sv")], check=True)
+
+    raw = folder / "modulator.raw"
+    raw.unlink(missing_ok=True)
+    (folder / "modulator.sp").write_text(deck(stimulus, vdd, vddd, os.environ["SIGNOFF_HEADER"], netlist, raw.name))
+    progress(f"simulating {options.cycles} cycles at {os.environ.get('SIGNOFF_CORNER', '?')}")
+    began = time.monotonic()
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - began
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", text):
+        raise BenchError(f"ngspice failed (exit {done.returncode}); see {folder / 'ngspice.log'}")
+    progress(f"simulated in {seconds:.0f} s")
+    vectors = rawfile.read(raw)
+
+    codes, chops, units, writes = sample(vectors, stimulus, vddd)
+    summation, integrator, start = stimulus.ideal_inputs()
+    errors = np.zeros(loop.ELEMENTS)
+    errors[PLANTED_ELEMENT] = PLANTED_ERROR
+    calibrating = np.arange(options.cycles) >= CAL_START
+    ideal, _, ideal_chops, _, _ = loop.simulate(summation, integrator, start, errors, calibrating, WINDOW)
+
+    print(f"seconds_per_cycle = {seconds / options.cycles:.4g}")
+    print(f"matching_cycles = {leading_matches(codes, ideal)}")
+    if not np.array_equal(chops, ideal_chops):
+        raise BenchError("the sequencer's chop bit does not follow the ideal loop's")
+    measured = slice(SETTLE, SETTLE + RECORD)
+    if options.cycles >= SETTLE + RECORD:
+        print(f"sndr_db = {spectrum.sndr(2 * codes[measured] - 15, SIGNAL_BIN, 16):.3f}")
+        print(f"ideal_sndr_db = {spectrum.sndr(2 * ideal[measured] - 15, SIGNAL_BIN, 16):.3f}")
+    print(f"power_mw = {power(vectors, stimulus, vdd, vddd) * 1e3:.4f}")
+    if options.cycles >= FIRST_SAMPLE + WINDOW + 2:
+        first = [entry for cycle, unit, entry in writes if unit == PLANTED_ELEMENT]
+        if not first:
+            raise BenchError("the sequencer wrote no table entry for the planted element")
+        paired = slice(FIRST_SAMPLE - 1, FIRST_SAMPLE + WINDOW)
+        calibration.check_entry(first[0], codes[paired], chops[paired], WINDOW)
+        print(f"table_entry_lsb = {first[0]:.5f}")
+        print(f"cal_ratio = {first[0] / PLANTED_ERROR:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, calibration.CalibrationError, rawfile.RawFileError, spectrum.MeasurementError) as error:
+        print(f"modulator bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
