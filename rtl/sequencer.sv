@@ -33,30 +33,25 @@ module sequencer #(
     logic signed [ACC_W-1:0] accumulator;
 
     // count the comparators that tripped
-    always_comb begin
-        code = '0;
+    function automatic logic [4:0] ones(input logic [14:0] bits);
+        ones = '0;
         for (int k = 0; k < 15; k++)
-            code = code + 5'(therm[k]);
-    end
+            ones = ones + 5'(bits[k]);
+    endfunction
+
+    assign code = ones(therm);
 
     // map ring positions to elements
-    always_comb begin
-        element_up = '0;
-        element_down = '0;
-        for (int element = 0; element < RING; element++) begin
-            int position;
-            position = (element - int'(unit_under_test) - 1 + 2 * RING) % RING;
-            if (element == int'(unit_under_test)) begin
-                element_up[element] = chop;
-                element_down[element] = ~chop;
-            end else if (position < 15) begin
-                element_up[element] = position < int'(code);
-                element_down[element] = position >= int'(code);
-            end
-        end
-        element_up[17] = ~chop;
-        element_down[17] = chop;
+    for (genvar element = 0; element < RING; element++) begin : ring
+        wire [5:0] offset = 6'(element + RING - 1) - 6'(unit_under_test);
+        wire [4:0] position = (offset >= 6'(RING)) ? 5'(offset - 6'(RING)) : 5'(offset);
+        wire tested = unit_under_test == 5'(element);
+        assign element_up[element] = tested ? chop : position < 5'd15 && position < code;
+        assign element_down[element] = tested ? ~chop : position < 5'd15 && position >= code;
     end
+
+    assign element_up[17] = ~chop;
+    assign element_down[17] = chop;
 
     // weight and demodulate one code
     logic [COUNT_W-1:0] index;

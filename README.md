@@ -1,0 +1,62 @@
+# vernotch
+
+vernotch is a second-order sigma-delta modulator for the monitor ADC of an optical-transceiver
+chip, on IHP SG13G2 sg13_lv devices, for 1.08 to 1.32 V and -40 to 85 C. Its noise transfer
+function is (z-1)^2 (z+1)/z^3: two switched-capacitor integrators give the poles at DC, and a
+resonator whose integrating capacitor is reconnected inverted every cycle gives the zero at fs/2.
+A 15-comparator flash quantises to 16 levels. The feedback DAC has sixteen cap_cmim units, a spare
+and a reference. One unit at a time is replaced by the spare and chopped against the reference at
+fs/2, so its mismatch lands in the notch, where the calibration sequencer measures it and a table
+corrects the output codes. The technique follows "On-line Calibration and Digital Correction of
+Multi-bit Sigma-Delta Modulators" (Fornasari, Malcovati, Maloberti), sections 2 and 3.
+
+Fast mode runs at 20 MHz and OSR 16; slow mode (osr32 high) at 10 MHz and OSR 32 with the OTA
+bias halved.
+
+```
+            +--------------------- feedforward of u ----------------------+
+            |                                                             v
+ u --+--> [integrator1] --I1--+--> [integrator2] --I2--> [summer] --w--> [flash] --therm--> [sequencer]
+     |        ^               +--> [resonator]   --R---->    ^              15 comparators      |  |
+     |        |               +--------------- I1 -----------+                                  |  |
+     |      [dac] <------------------ element_up / element_down (ring, chop) -----------------+  |
+     |     16 units, spare, reference                                 unit table (20-bit words) <-+
+  [bias] [clockgen] [bootstrap switches]
+```
+
+## Results
+
+Every figure names the run that made it. Rows not yet met or not yet built are in
+`signoff/pending`.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| See `doc/datasheet.rst` | | | |
+
+## Use
+
+You need the machine's own tools: ngspice 45 with its Icarus bridge (d_cosim, ivlng), Icarus
+Verilog, GNU make, Python 3.11 and `signoff`, the project's sign-off command. Only a last line
+of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on
+the pending list. The Python packages (numpy, scipy, pytest) are installed by the commands below.
+
+| Command | What it does |
+|---|---|
+| `make typ MODE=fast` | The whole modulator on transistors at the typical corner in fast mode, with the sequencer in d_cosim |
+| `make check` | Builds the sequencer, runs the Python tests (`python3 -m pytest tests`), then `signoff run` on every configuration in `signoff/` |
+| `make corners` | The block benches at every corner |
+| `make mc` | The comparator's offset over 30 mismatch samples |
+
+CI (`.ci/run`) installs what it needs and calls `make check`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One SPICE subcircuit a file |
+| `benches/` | ngspice decks and the sequencer's d_cosim wrapper |
+| `rtl/` | The calibration sequencer |
+| `vernotch/` | Python: ideal loop, spectrum and SNDR, demodulator, correction, the whole-modulator bench |
+| `signoff/` | The configuration, the copied limits and the pending list |
+| `tests/` | Python tests; `tests/cases/` holds own inputs, `tests/fixtures/` files from elsewhere |
+| `doc/` | Datasheet, design review table, design-failure notes |
