@@ -179,7 +179,8 @@ def power(vectors, stimulus, vdd, vddd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cycles", type=int, default=FIRST_SAMPLE + WINDOW + 2)
+    # a short run (VERNOTCH_CYCLES=10) times the netlist before a long one
+    parser.add_argument("--cycles", type=int, default=int(os.environ.get("VERNOTCH_CYCLES", FIRST_SAMPLE + WINDOW + 2)))
     options = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
