@@ -1,13 +1,14 @@
 // Sequencer inside ngspice
-`timescale 1ns / 1ps
 
+// Flat ports of at most 32 bits each, as the d_cosim shims keep a port in one word.
 module sequencer_cosim #(
     parameter int WINDOW = 256
 ) (
     input  logic [17:0] inputs,
-    output logic [62:0] outputs
+    output logic [17:0] up,
+    output logic [17:0] down,
+    output logic [26:0] status
 );
-    logic [17:0] element_up, element_down;
     logic chop, table_valid;
     logic [4:0] unit_under_test;
     logic [19:0] table_data;
@@ -17,15 +18,13 @@ module sequencer_cosim #(
         .rst_n(inputs[16]),
         .cal_en(inputs[15]),
         .therm(inputs[14:0]),
-        .element_up,
-        .element_down,
+        .element_up(up),
+        .element_down(down),
         .chop,
         .unit_under_test,
         .table_data,
         .table_valid
     );
 
-    // d_cosim drops the changes of its first step, so outputs start known and follow after a gate delay
-    initial outputs = '0;
-    always @* outputs <= #0.1 {element_up, element_down, chop, unit_under_test, table_data, table_valid};
+    assign status = {chop, unit_under_test, table_data, table_valid};
 endmodule

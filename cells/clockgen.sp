@@ -103,12 +103,25 @@ XMP2D feedback2n phi2 vddd vddd sg13_lv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p 
 XMN2E feedback2 feedback2n vssa vssa sg13_lv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ second half of the gap
 XMP2E feedback2 feedback2n vddd vddd sg13_lv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
 
-* raise the strobe a little after phi1
-XMNS1 strobe1 early1n vssa vssa sg13_lv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay after phi1 rises
-XMPS1 strobe1 early1n vddd vddd sg13_lv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
-XMNS2 strobe2 strobe1 vssa vssa sg13_lv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ second half of the delay
-XMPS2 strobe2 strobe1 vddd vddd sg13_lv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
-XMNS3 strobe3 strobe2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum load on the delay
+* raise the strobe about 5 ns after phi1
+* The summation forms w by charge sharing once phi1 is on, so the comparators wait for it.
+XMNS1 strobe1 early1n vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum
+XMPS1 strobe1 early1n vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
+XMNDL1 strobedelay1 strobe1 vssa vssa sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel sets the delay
+XMPDL1 strobedelay1 strobe1 vddd vddd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
+XMNDL2 strobedelay2 strobedelay1 vssa vssa sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as above
+XMPDL2 strobedelay2 strobedelay1 vddd vddd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as above
+XMNDL3 strobedelay3 strobedelay2 vssa vssa sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as above
+XMPDL3 strobedelay3 strobedelay2 vddd vddd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as above
+XMNDL4 strobedelay4 strobedelay3 vssa vssa sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as above
+XMPDL4 strobedelay4 strobedelay3 vddd vddd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as above
+
+* strobe high while phase 1 and its delayed copy are both high, so it still falls early
+XMNSA strobe2 strobe1 strobestack vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series NMOS doubled
+XMNSB strobestack strobedelay4 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as above
+XMPSA strobe2 strobe1 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parallel, same as the NMOS
+XMPSB strobe2 strobedelay4 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as above
+XMNS3 strobe3 strobe2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum load on the gate
 XMPS3 strobe3 strobe2 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
 XMNS4 strobe4 strobe3 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fanout about four
 XMPS4 strobe4 strobe3 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS

@@ -42,16 +42,18 @@ module sequencer #(
     assign code = ones(therm);
 
     // map ring positions to elements
+    // Every element is parked in reset, so that a loop coming out of power-up gets no feedback
+    // from a code that no comparator has decided yet.
     for (genvar element = 0; element < RING; element++) begin : ring
         wire [5:0] offset = 6'(element + RING - 1) - 6'(unit_under_test);
         wire [4:0] position = (offset >= 6'(RING)) ? 5'(offset - 6'(RING)) : 5'(offset);
         wire tested = unit_under_test == 5'(element);
-        assign element_up[element] = tested ? chop : position < 5'd15 && position < code;
-        assign element_down[element] = tested ? ~chop : position < 5'd15 && position >= code;
+        assign element_up[element] = rst_n && (tested ? chop : position < 5'd15 && position < code);
+        assign element_down[element] = rst_n && (tested ? ~chop : position < 5'd15 && position >= code);
     end
 
-    assign element_up[17] = ~chop;
-    assign element_down[17] = chop;
+    assign element_up[17] = rst_n && ~chop;
+    assign element_down[17] = rst_n && chop;
 
     // weight and demodulate one code
     logic [COUNT_W-1:0] index;

@@ -30,7 +30,8 @@ def test_stimulus_timing():
     assert stimulus.edge(0) == pytest.approx(25e-9)
     assert stimulus.frequency == pytest.approx(20e6 * 3 / 256)
     summation, integrator, start = stimulus.ideal_inputs()
-    assert start == pytest.approx(10 ** (-3 / 20), rel=1e-9)
+    assert start == pytest.approx(10 ** (-3 / 20) * np.sin(0.05), rel=1e-9)
+    assert 0 < start < 2 / 15
     assert np.abs(summation).max() == pytest.approx(10 ** (-3 / 20), rel=1e-3)
 
 

@@ -47,7 +47,7 @@ def test_ring_mapping_and_chop(run):
     sequencer = loop.Sequencer(WINDOW)
     for cycle, (code, calibrating_now, reset) in enumerate(zip(codes, calibrating, resets)):
         up, down, chop, unit = rows[cycle][0], rows[cycle][1], int(rows[cycle][2]), int(rows[cycle][3])
-        states = loop.element_states(code, sequencer.unit, sequencer.chop)
+        states = loop.element_states(code, sequencer.unit, sequencer.chop) if reset else np.zeros(18, int)
         expected_up = "".join("1" if states[e] > 0 else "0" for e in reversed(range(18)))
         expected_down = "".join("1" if states[e] < 0 else "0" for e in reversed(range(18)))
         assert (unit, chop) == (sequencer.unit, sequencer.chop), f"cycle {cycle}"

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibration, loop, rawfile, spectrum
+from . import calibration, cosim, loop, rawfile, spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["integrator1", "integrator2", "resonator", "flash", "vernotch"]
@@ -55,7 +55,9 @@ def plant(netlist, element=PLANTED_ELEMENT, factor=1 + PLANTED_ERROR):
 class Stimulus:
     """Clock, reset, calibration enable and the tone, on one time base."""
 
-    def __init__(self, cycles, period, amplitude_dbfs=-3.0, phase=np.pi / 2):
+    # The input sampling switches conduct while the supplies come up, so the tone starts near zero
+    # (a 0.03 FS kick, clear of every threshold) to keep integrator 1 in range from the first cycle.
+    def __init__(self, cycles, period, amplitude_dbfs=-3.0, phase=0.05):
         self.cycles = cycles
         self.period = period
         self.amplitude = FULL_SCALE * 10 ** (amplitude_dbfs / 20)
@@ -98,6 +100,8 @@ def deck(stimulus, vdd, vddd, header, netlist, raw):
                       "v(xdut.wp)", "v(xdut.wn)"])
     return f"""vernotch whole modulator
 .include {header}
+* The whole circuit at the block benches' reltol runs about 80 s a cycle, too slow for CI.
+.option reltol=1e-3 xtrtol=7
 .include {netlist}
 {includes}
 
@@ -129,13 +133,13 @@ xdut vdda vddd 0 inp inn vrefp vrefn vcm clk osr32 {therm} {up} {down} vernotch
 ainputs [clk rst_n cal_en {therm_down}] [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split())}] to_logic
 .model to_logic adc_bridge in_low={vddd / 2:.4g} in_high={vddd / 2:.4g} rise_delay=50p fall_delay=50p
 asequencer [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split())}] [{" ".join("d_" + n for n in outputs)}] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer"] delay=10p
+.model sequencer d_cosim simulation="./sequencer.so" delay=1n
 aoutputs [{" ".join("d_" + n for n in outputs)}] [{" ".join(outputs)}] to_levels
 .model to_levels dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
 
 .control
 save {saved}
-tran 0.1n {stimulus.stop():.6g} 0 1n
+tran 0.1n {stimulus.stop():.6g} 0 1n uic
 write {raw}
 .endc
 .end
@@ -168,13 +172,14 @@ def leading_matches(first, second):
 
 def power(vectors, stimulus, vdd, vddd):
     times = vectors["time"]
-    start, stop = stimulus.edge(SETTLE), stimulus.edge(stimulus.cycles - 1)
+    start = stimulus.edge(min(SETTLE, stimulus.cycles // 2))
+    stop = stimulus.edge(stimulus.cycles - 1)
     inside = (times >= start) & (times <= stop)
 
     def average(current):
         return np.trapezoid(current[inside], times[inside]) / (times[inside][-1] - times[inside][0])
 
-    return -(average(vectors["vdda#branch"]) * vdd + average(vectors["vddd#branch"]) * vddd)
+    return -(average(vectors["i(vdda)"]) * vdd + average(vectors["i(vddd)"]) * vddd)
 
 
 def main(argv=None):
@@ -190,9 +195,8 @@ def main(argv=None):
     netlist = folder / "planted.spice"
     netlist.write_text(plant(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
 
-    progress("compiling the sequencer")
-    subprocess.run(["iverilog", "-g2012", f"-Psequencer_cosim.WINDOW={WINDOW}", "-o", str(folder / "sequencer"),
-                    str(ROOT / "benches/sequencer_cosim.sv"), str(ROOT / "rtl/sequencer.sv")], check=True)
+    progress("building the sequencer for d_cosim")
+    cosim.build(folder, WINDOW, folder / "cosim.log")
 
     raw = folder / "modulator.raw"
     raw.unlink(missing_ok=True)
@@ -237,6 +241,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, calibration.CalibrationError, rawfile.RawFileError, spectrum.MeasurementError) as error:
+    except (BenchError, cosim.CosimError, calibration.CalibrationError, rawfile.RawFileError,
+            spectrum.MeasurementError) as error:
         print(f"modulator bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,38 @@
+Changes to the plan
+===================
+
+The design follows the plan as fixed by the design review (see ``design_review.rst``). The
+changes below were made for a design or verification reason, which each one states.
+
+Sequencer in d_cosim through Verilator, not Icarus
+--------------------------------------------------
+
+The plan runs the sequencer inside ngspice through d_cosim with Icarus. With the ngspice 45 on
+these machines, the Icarus shim lost input changes: in a 276-cycle run with a stand-in for the
+analog part, the sequencer saw 259 to 268 of the 276 clock edges, whether the clock came through
+an adc_bridge or from a digital d_source, and whatever the d_cosim delay. The shim applies an
+input change only when it next lets Icarus advance, so a change that is followed by the opposite
+change before that is never seen. The Verilator shim writes each input into the model and
+evaluates it at once, and the same run then saw every edge, and the table entry equalled the
+demodulated estimate of the sampled codes. The whole-circuit bench therefore builds the sequencer
+with Verilator (``vernotch/cosim.py``). The sequencer's own bench and reset test still run in
+Icarus.
+
+Both shims keep a port's bits in one 32-bit word, so the d_cosim wrapper
+(``benches/sequencer_cosim.sv``) has one 18-bit input vector and three output vectors of 18, 18
+and 27 bits, where the tool notes advise one of each. A 63-bit output vector hung the Icarus shim
+in an endless loop.
+
+Whole-circuit run from power-up
+-------------------------------
+
+The DC operating point of the whole circuit takes about six minutes and then fails over to a
+transient operating point. The whole-circuit bench skips it (``uic``): the supplies are on from
+the first instant, and the 16 settling cycles cover the start-up. The input sampling switches
+conduct while the supplies come up, so the tone starts near zero (phase 0.05 rad, 0.03 FS) to keep
+integrator 1 in range from the first cycle; with the tone at its peak, integrator 1 took 0.58 V of
+kick before the first clock edge and the loop had not recovered after 10 cycles.
+
+The whole-circuit bench runs with reltol 1e-3 and the XSPICE truncation tolerance (xtrtol) at 7,
+against the block benches' reltol 1e-4. At the block benches' settings a cycle took about 80 s at
+tt, which would put one corner's 275 cycles past six hours of CPU time.
