@@ -33,36 +33,35 @@ XI1 up un i1p i1n s1p s1n vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2
 XI2 i1p i1n i2p i2n vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb ib2 vdda 0 integrator2
 XR i1p i1n rp rn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb ib3 vdda 0 resonator
 
-* DAC with eight elements up and eight down, so that its charge cancels and it loads the
-* summing nodes in phi2 as in operation; a parked element floats in phi2
-VHI hi 0 {vddd}
-VRP vrpsrc 0 0.9
-RRP vrpsrc vrefp 10
-XCRP vrefp 0 cap_cmim w=80u l=80u
-VRN vrnsrc 0 0.2
-RRN vrnsrc vrefn 10
-XCRN vrefn 0 cap_cmim w=80u l=80u
-XDAC s1p s1n vrefp vrefn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb
-+ hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 hi hi hi hi hi hi hi hi 0 0
-+ vdda vddd 0 dac
+* DAC load on the summing nodes
+* With eight elements up and eight down the reference charge cancels, so the 18 halves of
+* a side act as one capacitor to vcm, switched by the DAC's own top-plate devices.
+XDTP1 dtopp phi1e vcmi 0 sg13_lv_nmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as the DAC's top-plate switch
+XDTN1 dtopn phi1e vcmi 0 sg13_lv_nmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as the DAC's top-plate switch
+XDTP2 dtopp phi2e s1p 0 sg13_lv_nmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as the DAC's summing-node switch
+XDTN2 dtopn phi2e s1n 0 sg13_lv_nmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as the DAC's summing-node switch
+XDCP dtopp vcm cap_cmim w=36.6u l=36.6u $ 18 halves of 8.625 um square
+XDCN dtopn vcm cap_cmim w=36.6u l=36.6u $ 18 halves of 8.625 um square
+XDWP dtopp 0 cparasitic c=40f
+XDWN dtopn 0 cparasitic c=40f
 
-* summation load, equivalent caps until the summer cell exists
-XSU1P i1p vcm cap_cmim w=11.5u l=11.5u
-XSU1N i1n vcm cap_cmim w=11.5u l=11.5u
-XSU2P i2p vcm cap_cmim w=5.8u l=5.8u
-XSU2N i2n vcm cap_cmim w=5.8u l=5.8u
-XSURP rp vcm cap_cmim w=5.8u l=5.8u
-XSURN rn vcm cap_cmim w=5.8u l=5.8u
+* summation, loaded by the flash
+XSU up un i1p i1n i2p i2n rp rn wp wn vcm phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb vdda 0 summer
+XFLP wp 0 cap_cmim w=33u l=33u $ 15 comparator input gates of 109 fF
+XFLN wn 0 cap_cmim w=33u l=33u $ 15 comparator input gates of 109 fF
 
 * integrators start empty, with the summing nodes at vcmi
 .ic v(i1p)=0.55 v(i1n)=0.55 v(i2p)=0.55 v(i2n)=0.55 v(rp)=0.55 v(rn)=0.55
 .ic v(s1p)=0.3 v(s1n)=0.3 v(xi2.sump)=0.3 v(xi2.sumn)=0.3 v(xr.sump)=0.3 v(xr.sumn)=0.3
 
+* time marks every 20 ps through the measured phi2, so that the step there is as fine as
+* in a 20 ps run while the idle cycles take longer steps
+VMARK mark 0 pulse(0 1 475n 20p 20p 20p 80p)
+RMARK mark 0 1k
+
 .control
 save phi2 phi2e i1p i1n i2p i2n rp rn vddd
-tran 20p 510n
-write step.raw
+tran 0.5n 503n
 meas tran vsup find v(vddd) at=1n
 let vh = 0.5*vsup
 meas tran t0 when v(phi2)=vh rise=10

@@ -4,11 +4,12 @@ Start-up of bias, clocks and integrators from a supply ramp
 .include ../cells/resonator.sp
 .param osr32=0
 .param period={50n*(1+osr32)}
+.param tramp=200n
 
-* supplies ramp from zero in 1 us, references and input are present throughout
-VDA vdda 0 pwl(0 0 1u {vdd})
-VDD vddd 0 pwl(0 0 1u {vddd})
-VMODE osr32 0 pwl(0 0 1u {osr32*vddd})
+* supplies ramp from zero, references and input are present throughout
+VDA vdda 0 pwl(0 0 {tramp} {vdd})
+VDD vddd 0 pwl(0 0 {tramp} {vddd})
+VMODE osr32 0 pwl(0 0 {tramp} {osr32*vddd})
 VCM vcmsrc 0 0.55
 RCM vcmsrc vcm 10
 XCCM vcm 0 cap_cmim w=80u l=80u
@@ -27,33 +28,28 @@ XI1 up un i1p i1n s1p s1n vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2
 XI2 i1p i1n i2p i2n vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb ib2 vdda 0 integrator2
 XR i1p i1n rp rn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb ib3 vdda 0 resonator
 
-* DAC with eight elements up and eight down, so that its charge cancels and it loads the
-* summing nodes in phi2 as in operation
-VHI hi 0 pwl(0 0 1u {vddd})
-VRP vrpsrc 0 0.9
-RRP vrpsrc vrefp 10
-XCRP vrefp 0 cap_cmim w=80u l=80u
-VRN vrnsrc 0 0.2
-RRN vrnsrc vrefn 10
-XCRN vrefn 0 cap_cmim w=80u l=80u
-XDAC s1p s1n vrefp vrefn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb
-+ hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 hi hi hi hi hi hi hi hi 0 0
-+ vdda vddd 0 dac
+* DAC load on the summing nodes
+* With eight elements up and eight down the reference charge cancels, so the 18 halves of
+* a side act as one capacitor to vcm, switched by the DAC's own top-plate devices.
+XDTP1 dtopp phi1e vcmi 0 sg13_lv_nmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as the DAC's top-plate switch
+XDTN1 dtopn phi1e vcmi 0 sg13_lv_nmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as the DAC's top-plate switch
+XDTP2 dtopp phi2e s1p 0 sg13_lv_nmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as the DAC's summing-node switch
+XDTN2 dtopn phi2e s1n 0 sg13_lv_nmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as the DAC's summing-node switch
+XDCP dtopp vcm cap_cmim w=36.6u l=36.6u $ 18 halves of 8.625 um square
+XDCN dtopn vcm cap_cmim w=36.6u l=36.6u $ 18 halves of 8.625 um square
+XDWP dtopp 0 cparasitic c=40f
+XDWN dtopn 0 cparasitic c=40f
 
-* summation load, equivalent caps until the summer cell exists
-XSU1P i1p vcm cap_cmim w=11.5u l=11.5u
-XSU1N i1n vcm cap_cmim w=11.5u l=11.5u
-XSU2P i2p vcm cap_cmim w=5.8u l=5.8u
-XSU2N i2n vcm cap_cmim w=5.8u l=5.8u
-XSURP rp vcm cap_cmim w=5.8u l=5.8u
-XSURN rn vcm cap_cmim w=5.8u l=5.8u
+* summation, loaded by the flash
+XSU up un i1p i1n i2p i2n rp rn wp wn vcm phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb vdda 0 summer
+XFLP wp 0 cap_cmim w=33u l=33u $ 15 comparator input gates of 109 fF
+XFLN wn 0 cap_cmim w=33u l=33u $ 15 comparator input gates of 109 fF
 
 .control
 save i1p i1n i2p i2n rp rn vcm vcmi phi2e vddd
-tran 0.1n 2u uic
-* common-mode error of each amplifier at the end of the last phi2, 1 us after the ramp
-meas tran vsup find v(vddd) at=1.99u
+tran 0.5n 1.2u uic
+* common-mode error of each amplifier at the end of the last phi2
+meas tran vsup find v(vddd) at=1.19u
 let vh = 0.5*vsup
 meas tran tend when v(phi2e)=vh fall=last
 let tsample = tend - 0.3n

@@ -9,7 +9,7 @@ XMBC vcn ib vdda vdda sg13_lv_pmos w=3u l=0.4u ng=2 as=1.02p ad=1.02p ps=7.36u p
 XMN rb vbn vssa vssa sg13_lv_nmos w=3.33u l=1u ng=1 as=1.13p ad=1.13p ps=7.34u pd=7.34u $ replica of the load density
 XMNC vbn vcn rb vssa sg13_lv_nmos w=3.2u l=0.5u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u $ holds the replica at the load drain voltage
 XMC vcn vcn rc vssa sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ eight times the cascode density
-XRC rc vssa vssa rppd w=1u l=38u b=0 m=1 $ with the denser diode, about 0.2 V under the cascodes
+XRC rc vssa vssa rppd w=1u l=19u b=0 m=1 $ low enough that the cascodes stay saturated at ff_hot
 
 * input pair
 XM1 a1 inp tail tail sg13_lv_pmos w=40u l=0.3u ng=8 as=13.6p ad=13.6p ps=85.4u pd=85.4u $ gm for the target bandwidth

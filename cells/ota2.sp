@@ -9,7 +9,7 @@ XMBC vcn ib vdda vdda sg13_lv_pmos w=0.75u l=0.4u ng=1 as=0.255p ad=0.255p ps=2.
 XMN rb vbn vssa vssa sg13_lv_nmos w=1.67u l=1u ng=1 as=0.568p ad=0.568p ps=4.02u pd=4.02u $ replica of the load density
 XMNC vbn vcn rb vssa sg13_lv_nmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ holds the replica at the load drain voltage
 XMC vcn vcn rc vssa sg13_lv_nmos w=0.2u l=1u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ eight times the cascode density
-XRC rc vssa vssa rppd w=0.5u l=75u b=0 m=1 $ with the denser diode, about 0.2 V under the cascodes
+XRC rc vssa vssa rppd w=0.5u l=37.5u b=0 m=1 $ low enough that the cascodes stay saturated at ff_hot
 
 * input pair
 XM1 a1 inp tail tail sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=3.4p ps=21.4u pd=21.4u $ gm for the target bandwidth

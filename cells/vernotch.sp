@@ -17,7 +17,7 @@ xint2 i1p i1n i2p i2n vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb i
 xres i1p i1n rp rn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb ib3 vdda vssa resonator
 
 * feedforward summation and flash
-xsum inp inn i1p i1n i2p i2n rp rn wp wn vcm phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb vdda vssa summer
+xsum inp inn i1p i1n i2p i2n rp rn wp wn vrefn phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb vdda vssa summer
 xflash wp wn vrefp vrefn strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddd vssa flash
 
 * feedback DAC on integrator 1's summing nodes
