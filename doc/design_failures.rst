@@ -52,4 +52,57 @@ Comparator kickback moves the held summation node
 When the strobe rises, the 15 comparators' PMOS input devices, whose sources are reset to ground,
 form their channels and pull charge through their gates. The held node w, which floats, jumps in
 common mode from 0.47 V to 0.85 V, where the signal pairs are nearly off, and the flash read
-w = 0.16 V as code 9 where code 12 or 13 was due. This is open; see the pending list.
+w = 0.16 V as code 9 where code 12 or 13 was due, and the top comparator never tripped within
+full scale in a whole-flash search. The summation now resets w to vrefn (0.20 V) in place of vcm,
+so the kick lifts w from about 0.11 V to about 0.70 V, against the taps' 0.55 V, as the pairs
+decide. In a 12-cycle whole-circuit run at tt the codes then followed the ideal loop's for the
+first 8 cycles. The kick itself is still about 0.6 V; dummy devices driven by the inverted strobe
+would cancel it at its source.
+
+Common-mode feedback of the OTAs had the wrong sign
+---------------------------------------------------
+
+Driving the first-stage NMOS loads from the common-mode sense node gave positive feedback through
+the inverting second stage. A mirrored PMOS current is now injected into the NMOS cascode sources,
+so a rising sense node lifts the first-stage outputs.
+
+Resonator common mode collapsed
+-------------------------------
+
+Swapping the plates of the resonator's integrating capacitor inverts its common-mode charge as
+well as its differential charge, and drove the summing nodes to about 0.8 V, which turned ota2
+off. Each integrating capacitor now moves to the other side of the OTA every cycle, steered by a
+toggle flip-flop inside the resonator, so the common-mode charge keeps its polarity.
+
+OTA gain at ff_hot
+------------------
+
+At ff_hot the constant-gm current is about 1.6 times typical and pulls the first-stage outputs
+down to about 0.37 V, where the NMOS cascode needs about 0.42 V, so it goes into triode and the
+gain falls to 53.8 dB (ota1) and 54.9 dB (ota2) with osr32 low. Attempts, each run with the ota
+bench:
+
+1. A denser diode with an rppd drop for the cascode gate bias: tt passed, ff_hot still missed;
+   the cells kept the version tested at tt.
+2. The cascode bias resistor (XRC) halved: ff_hot gives 56.6 dB (ota1) and 59.1 dB (ota2) with
+   osr32 low, and every ota row still passes at tt, ss_cold and ss_hot. Kept.
+3. XRC quartered: tt passed, but ota1 at ff_hot collapsed (its gain measure failed). Reverted to
+   attempt 2.
+
+The row stays on the pending list. The next step is a higher first-stage output, for example a
+longer or narrower M9/M10, with the phase margin checked again.
+
+Weak reset of the held summation node
+-------------------------------------
+
+The summation's reset switches (2 um NMOS, 4 um PMOS) cleared the flash's kickback with a time
+constant of 10 to 15 ns, so each held w kept about a quarter of the previous cycle's kickback. The
+comparator bench read this memory as a 12 mV offset with hysteresis. The reset switches are now
+10 um NMOS devices.
+
+Integrator 2 and the resonator slow with the real summation load
+----------------------------------------------------------------
+
+With the summation cell in place of 50 fF load caps, each ota2 drives a 0.5 pF branch behind a
+transmission gate, and integrator 2 and the resonator settle in 21.2 ns at ss_hot against 20 ns.
+Open; see the pending list.
