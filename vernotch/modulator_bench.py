@@ -101,7 +101,9 @@ def deck(stimulus, vdd, vddd, header, netlist, raw):
     return f"""vernotch whole modulator
 .include {header}
 * The whole circuit at the block benches' reltol runs about 80 s a cycle, too slow for CI.
-.option reltol=1e-3 xtrtol=7
+* At reltol 1e-3 alone the run stopped with a timestep too small after 12 cycles, so every node
+* gets 10 Gohm to ground (5 ms on the 5 pF held summation node) and more iterations a step.
+.option reltol=1e-3 xtrtol=7 rshunt=1e10 itl4=40
 .include {netlist}
 {includes}
 
