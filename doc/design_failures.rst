@@ -106,3 +106,24 @@ Integrator 2 and the resonator slow with the real summation load
 With the summation cell in place of 50 fF load caps, each ota2 drives a 0.5 pF branch behind a
 transmission gate, and integrator 2 and the resonator settle in 21.2 ns at ss_hot against 20 ns.
 Open; see the pending list.
+
+ota2 common mode latches at the slow corners
+--------------------------------------------
+
+In the startup bench at ss_cold and ss_hot, ota2's output common mode stayed 530 mV above vcm
+after the supply ramp, in integrator 2 at both corners and in the resonator at ss_hot, while
+integrator 1 settled within 20 mV. At tt every OTA settles within 34 mV. The common-mode loop of
+ota2 has a second stable state at the rail, which the slow corners reach during the ramp; vcmi
+also reads 0.21 V at ss_cold against 0.30 V. This is open; see the pending list.
+
+Whole-circuit run stops at a strobe
+-----------------------------------
+
+In the CI run of the whole-circuit bench, ngspice stopped with a timestep too small (1.25e-21 s,
+cause unrecorded) at tt at 4.23 us (cycle 84) and at ff_hot at 3.63 us (cycle 72), with reltol
+1e-3, xtrtol 7, rshunt 10 Gohm and itl4 40. Both stops fell 6.9 ns after a clock edge, where the
+strobe fires. The probable cause is a comparator output that lingered at the bridge's single
+threshold (vddd/2) while its latch resolved a small input, so the adc_bridge toggled at every
+trial step and cut the timestep each time. The bridge now reads low below 0.3 vddd, high above
+0.7 vddd and unknown between, and the Verilator model ignores unknown inputs, so a slow output
+changes the sequencer's input once.

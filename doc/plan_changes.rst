@@ -35,4 +35,7 @@ kick before the first clock edge and the loop had not recovered after 10 cycles.
 
 The whole-circuit bench runs with reltol 1e-3 and the XSPICE truncation tolerance (xtrtol) at 7,
 against the block benches' reltol 1e-4. At the block benches' settings a cycle took about 80 s at
-tt, which would put one corner's 275 cycles past six hours of CPU time.
+tt, which would put one corner's 275 cycles past six hours of CPU time. At reltol 1e-3 alone the
+tt run stopped with a timestep too small at 632 ns, so the bench also gives every node 10 Gohm to
+ground (rshunt, a 5 ms time constant on the 5 pF held summation node) and allows 40 iterations a
+timepoint (itl4).

@@ -133,7 +133,10 @@ xdut vdda vddd 0 inp inn vrefp vrefn vcm clk osr32 {therm} {up} {down} vernotch
 
 * sequencer in Icarus behind bridges
 ainputs [clk rst_n cal_en {therm_down}] [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split())}] to_logic
-.model to_logic adc_bridge in_low={vddd / 2:.4g} in_high={vddd / 2:.4g} rise_delay=50p fall_delay=50p
+* A comparator output that lingers at the threshold made a single-threshold bridge chatter, and
+* ngspice stopped with a timestep too small; between these levels the bridge reads unknown,
+* which the Verilator model ignores.
+.model to_logic adc_bridge in_low={0.3 * vddd:.4g} in_high={0.7 * vddd:.4g} rise_delay=50p fall_delay=50p
 asequencer [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split())}] [{" ".join("d_" + n for n in outputs)}] sequencer
 .model sequencer d_cosim simulation="./sequencer.so" delay=1n
 aoutputs [{" ".join("d_" + n for n in outputs)}] [{" ".join(outputs)}] to_levels

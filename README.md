@@ -26,12 +26,23 @@ bias halved.
 
 ## Results
 
-Every figure names the run that made it. Rows not yet met or not yet built are in
-`signoff/pending`.
+Every figure names the run that made it, and every one is from the schematic (no block is drawn
+yet). "Sign-off run" is `signoff run signoff/vernotch.toml` in a fresh clone on 2026-12-20, which
+was stopped before the whole-circuit runs finished; its block benches had all completed. Rows that
+are not met or not built yet are in `signoff/pending`, with their reasons.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| See `doc/datasheet.rst` | | | |
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Run |
+|---|---|---|---|---|---|---|
+| OTA DC gain, worst of three, osr32 low / high (dB) | 69.0 / 70.1 | 69.8 / 73.9 | 65.5 / 68.9 | **56.6** / 61.9 | at least 60 | sign-off run, ota bench |
+| Phase margin, differential loop, worst (deg) | 69.8 | 64.6 | 66.6 | 65.9 | at least 60 | sign-off run, ota bench |
+| Phase margin, common-mode loop, worst (deg) | 62.4 | 66.6 | 65.0 | 60.3 | at least 45 | sign-off run, ota bench |
+| Integrator settling to 0.1%, worst of three (ns) | 18.2 | **23.2** | **21.3** | 11.8 | at most 20 | sign-off run, integrator_step bench |
+| Start-up common-mode error, osr32 low / high (mV) | 25.5 / 33.8 | **530** / **530** | **529** / **530** | 37.3 / 29.0 | at most 50 | sign-off run, startup bench |
+| Comparator offset sigma at w, 30 samples (mV) | 3.49 | | | | at most 6 | sign-off run, comparator bench |
+
+Figures in bold miss their limit and are on the pending list. The whole-circuit figures
+(cal_ratio, sndr_db, power_mw) are in `doc/datasheet.rst` with the runs that made them. The
+real-number model, the DAC layout and the sequencer's own bench and flow are not built yet.
 
 ## Use
 
