@@ -26,6 +26,8 @@ A 2.5-cycle run from power-up took 199 s, 118 s and 54 s at the three steps from
 settings to the second (xtrtol 7 alone, then reltol 1e-3 as well), and the KLU solver saved a
 further 5%, so it is not used.
 
+A 130-cycle run at tt with the final settings (rshunt and itl4 added) took 18.5 s a cycle.
+
 At 18.7 s a cycle the 275 cycles of the bench (16 to settle, 2 of hold-off, 256 to measure, one
 to write the table entry) take about 86 minutes at one corner, well over the 30 minutes that CI
 aims at. The four corners run side by side, so CI takes at least that long. The bench's time

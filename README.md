@@ -40,9 +40,20 @@ are not met or not built yet are in `signoff/pending`, with their reasons.
 | Start-up common-mode error, osr32 low / high (mV) | 25.5 / 33.8 | **530** / **530** | **529** / **530** | 37.3 / 29.0 | at most 50 | sign-off run, startup bench |
 | Comparator offset sigma at w, 30 samples (mV) | 3.49 | | | | at most 6 | sign-off run, comparator bench |
 
-Figures in bold miss their limit and are on the pending list. The whole-circuit figures
-(cal_ratio, sndr_db, power_mw) are in `doc/datasheet.rst` with the runs that made them. The
-real-number model, the DAC layout and the sequencer's own bench and flow are not built yet.
+Figures in bold miss their limit and are on the pending list.
+
+The whole circuit on transistors, with the sequencer in d_cosim, has not yet finished the 275
+cycles that give sndr_db and cal_ratio at any corner. What the shorter runs of the modulator bench
+(`VERNOTCH_CYCLES=N signoff sim signoff/vernotch.toml modulator --corner C`) showed:
+
+| Corner | Cycles | Result |
+|---|---|---|
+| tt | 130 | completed; 18.5 s a cycle; power 1.76 mW (vdda and vddd, cycles 16 to 129); codes equal the ideal loop's for the first 8 cycles and stay within 2 codes of them after; integrator outputs within 0.55 V differential |
+| tt | 275 (CI run) | stopped by ngspice with a timestep too small at cycle 84, before the input bridge got two levels |
+| ff_hot | 130 | stopped by ngspice with a timestep too small at cycle 95 |
+| ss_cold, ss_hot | 40 | completed; ota2's output common mode sits at the rail for 15 to 25 cycles after power-up and the codes then swing between 0 and 15 |
+
+The real-number model, the DAC layout and the sequencer's own bench and flow are not built yet.
 
 ## Use
 
