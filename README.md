@@ -80,5 +80,5 @@ CI (`.ci/run`) installs what it needs and calls `make check`.
 | `rtl/` | The calibration sequencer |
 | `vernotch/` | Python: ideal loop, spectrum and SNDR, demodulator, correction, the whole-modulator bench |
 | `signoff/` | The configuration, the copied limits and the pending list |
-| `tests/` | Python tests; `tests/cases/` holds own inputs, `tests/fixtures/` files from elsewhere |
+| `tests/` | Python tests and the sequencer replay harness; their inputs are made in the tests themselves |
 | `doc/` | Datasheet, design review table, design-failure notes |
