@@ -126,4 +126,6 @@ strobe fires. The probable cause is a comparator output that lingered at the bri
 threshold (vddd/2) while its latch resolved a small input, so the adc_bridge toggled at every
 trial step and cut the timestep each time. The bridge now reads low below 0.3 vddd, high above
 0.7 vddd and unknown between, and the Verilator model ignores unknown inputs, so a slow output
-changes the sequencer's input once.
+changes the sequencer's input once. With that change a 130-cycle run at tt finished, but ff_hot
+still stopped at 4.78 us (cycle 95), again just after a strobe, so the cause is not settled and
+the whole-circuit rows stay on the pending list.

@@ -131,11 +131,10 @@ vmode osr32 0 0
 
 xdut vdda vddd 0 inp inn vrefp vrefn vcm clk osr32 {therm} {up} {down} vernotch
 
-* sequencer in Icarus behind bridges
+* sequencer through Verilator behind bridges
 ainputs [clk rst_n cal_en {therm_down}] [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split())}] to_logic
-* A comparator output that lingers at the threshold made a single-threshold bridge chatter, and
-* ngspice stopped with a timestep too small; between these levels the bridge reads unknown,
-* which the Verilator model ignores.
+* Between these levels the bridge reads unknown, which the Verilator model ignores, so a
+* comparator output that lingers mid-rail changes the sequencer's input once.
 .model to_logic adc_bridge in_low={0.3 * vddd:.4g} in_high={0.7 * vddd:.4g} rise_delay=50p fall_delay=50p
 asequencer [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split())}] [{" ".join("d_" + n for n in outputs)}] sequencer
 .model sequencer d_cosim simulation="./sequencer.so" delay=1n
