@@ -27,4 +27,14 @@ module sequencer_cosim #(
     );
 
     assign status = {chop, unit_under_test, table_data, table_valid};
+
+    // report progress to the bench every 16 cycles
+    int unsigned cycles = 0;
+    always @(posedge inputs[17]) begin
+        cycles <= cycles + 1;
+        if ((cycles + 1) % 16 == 0) begin
+            $display("sequencer cycle %0d", cycles + 1);
+            $fflush();
+        end
+    end
 endmodule

@@ -1,6 +1,6 @@
 * vernotch modulator top level
 
-.subckt vernotch vdda vddd vssa inp inn vrefp vrefn vcm clk osr32
+.subckt vernotch vdda vddd vssa inp inn vrefp vrefn vcm clk osr32 phi1
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15 up16 up17
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16 dn17

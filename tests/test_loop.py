@@ -30,7 +30,7 @@ def test_ideal_sndr_at_both_rates():
     for osr, bin_number, floor in ((32, 11, 78.0), (16, 5, 62.0)):
         summation, integrator, start = loop.tone(4096, 0.7071, bin_number, 4096)
         codes = loop.simulate(summation, integrator, start)[0]
-        measured = spectrum.sndr(2 * codes - 15, bin_number, osr)
+        measured = spectrum.sndr(2 * codes - 15, bin_number, osr, 4096)
         print(f"ideal loop, OSR {osr}: {measured:.2f} dB")
         assert measured > floor
 

@@ -84,3 +84,30 @@ def test_leading_matches():
     assert bench.leading_matches([1, 2, 3, 4], [1, 2, 5, 4]) == 2
     assert bench.leading_matches([1, 2], [1, 2]) == 2
     assert bench.leading_matches([0, 2], [1, 2]) == 0
+
+
+def test_statistics_per_cycle():
+    log = "Transient iterations = 26024\nAccepted timepoints = 4524\nRejected timepoints = 1467\n"
+    found = bench.statistics(log, 18)
+    assert found == pytest.approx({"timepoints": 4524 / 18, "rejected": 1467 / 18, "iterations": 26024 / 18})
+
+
+def test_statistics_refuse_a_log_without_them():
+    with pytest.raises(bench.BenchError, match="Rejected timepoints"):
+        bench.statistics("Transient iterations = 26024\nAccepted timepoints = 4524\n", 18)
+
+
+def test_peak_swings_read_each_differential_pair():
+    """The largest swing wins whether it comes early or late, and only cycles from the first count."""
+    stimulus = bench.Stimulus(20, 50e-9)
+    times = np.linspace(0, stimulus.edge(20), 4001)
+    vectors = {"time": times}
+    for node, value in zip(bench.STATE_NODES, (0.7, 0.5, 0.55, 0.65, 0.6, 0.3)):
+        vectors[f"v(xdut.{node})"] = np.full_like(times, value)
+    early = (times > stimulus.edge(6)) & (times < stimulus.edge(9))
+    vectors["v(xdut.i1p)"] = np.where(early, 0.85, 0.7)
+    vectors["v(xdut.i2n)"] = np.where(times > stimulus.edge(15), 0.15, 0.65)
+    swings = bench.peak_swings(vectors, stimulus, 4)
+    print(f"swings from cycle 4: {swings}")
+    assert swings == pytest.approx([0.35, 0.4, 0.3])
+    assert bench.peak_swings(vectors, stimulus, 10) == pytest.approx([0.2, 0.4, 0.3])

@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -27,6 +28,9 @@ PLANTED_ERROR = 0.10
 CAL_START = SETTLE - 1
 HOLDOFF = 2
 FIRST_SAMPLE = CAL_START + HOLDOFF
+STATE_NODES = ("i1p", "i1n", "i2p", "i2n", "rp", "rn")
+STATISTICS = {"timepoints": "Accepted timepoints", "rejected": "Rejected timepoints",
+              "iterations": "Transient iterations"}
 
 
 class BenchError(RuntimeError):
@@ -95,8 +99,7 @@ def deck(stimulus, vdd, vddd, header, netlist, raw):
     enable = stimulus.edge(CAL_START) + period / 4
     includes = "\n".join(f".include {ROOT}/cells/{name}.sp" for name in PARENTS)
     saved = " ".join([f"v(t{k})" for k in range(15)] + [f"v({name})" for name in outputs[36:]] +
-                     ["v(clk)", "vdda#branch", "vddd#branch",
-                      "v(xdut.i1p)", "v(xdut.i1n)", "v(xdut.i2p)", "v(xdut.i2n)", "v(xdut.rp)", "v(xdut.rn)",
+                     ["v(clk)", "v(phi1)", "vdda#branch", "vddd#branch", *(f"v(xdut.{node})" for node in STATE_NODES),
                       "v(xdut.wp)", "v(xdut.wn)"])
     return f"""vernotch whole modulator
 .include {header}
@@ -129,21 +132,24 @@ vreset rst_n 0 pwl(0 0 {release:.6g} 0 {release + 200e-12:.6g} {vddd})
 vcalibrate cal_en 0 pwl(0 0 {enable:.6g} 0 {enable + 200e-12:.6g} {vddd})
 vmode osr32 0 0
 
-xdut vdda vddd 0 inp inn vrefp vrefn vcm clk osr32 {therm} {up} {down} vernotch
+xdut vdda vddd 0 inp inn vrefp vrefn vcm clk osr32 phi1 {therm} {up} {down} vernotch
 
-* sequencer through Verilator behind bridges
-ainputs [clk rst_n cal_en {therm_down}] [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split())}] to_logic
+* sequencer through Verilator behind bridges, clocked by phi1
+* The bridge and model delays are those of a flip-flop and a few gates, not longer, so that the
+* element controls reach the DAC no later than they would in silicon.
+ainputs [phi1 rst_n cal_en {therm_down}] [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split())}] to_logic
 * Between these levels the bridge reads unknown, which the Verilator model ignores, so a
 * comparator output that lingers mid-rail changes the sequencer's input once.
 .model to_logic adc_bridge in_low={0.3 * vddd:.4g} in_high={0.7 * vddd:.4g} rise_delay=50p fall_delay=50p
 asequencer [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split())}] [{" ".join("d_" + n for n in outputs)}] sequencer
-.model sequencer d_cosim simulation="./sequencer.so" delay=1n
+.model sequencer d_cosim simulation="./sequencer.so" delay=300p
 aoutputs [{" ".join("d_" + n for n in outputs)}] [{" ".join(outputs)}] to_levels
 .model to_levels dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
 
 .control
 save {saved}
 tran 0.1n {stimulus.stop():.6g} 0 1n uic
+rusage all
 write {raw}
 .endc
 .end
@@ -167,6 +173,41 @@ def sample(vectors, stimulus, vddd):
     words = sum(bits(f"table{k}") << k for k in range(20))
     writes = [(cycle, int(units[cycle]), calibration.table_lsb(words[cycle])) for cycle in np.flatnonzero(valid)]
     return codes, chops, units, writes
+
+
+def peak_swings(vectors, stimulus, first):
+    """Largest differential output of integrator 1, integrator 2 and the resonator, at the end of each phi2."""
+    instants = stimulus.edge(np.arange(first, stimulus.cycles) + 1) - 1e-9
+    differential = [np.interp(instants, vectors["time"], vectors[f"v(xdut.{positive})"] - vectors[f"v(xdut.{negative})"])
+                    for positive, negative in zip(STATE_NODES[::2], STATE_NODES[1::2])]
+    return [float(np.abs(values).max()) for values in differential]
+
+
+def statistics(log_text, cycles):
+    """Timepoints, rejected timepoints and Newton iterations a cycle from ngspice's rusage."""
+    found = {}
+    for key, label in STATISTICS.items():
+        match = re.search(rf"^{label}\s*=\s*(\d+)", log_text, re.MULTILINE)
+        if not match:
+            raise BenchError(f"ngspice's log has no '{label}' line")
+        found[key] = int(match[1]) / cycles
+    return found
+
+
+def run_ngspice(folder, cycles):
+    """Run the deck, passing on the sequencer's cycle count as progress; returns exit code and CPU seconds."""
+    began = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "ngspice.log", "w") as log, \
+            subprocess.Popen(["ngspice", "-b", "modulator.sp"], cwd=folder, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True, errors="replace") as run:
+        for line in run.stdout:
+            log.write(line)
+            if match := re.match(r"sequencer cycle (\d+)", line):
+                done = int(match[1])
+                progress(f"{done} of {cycles} cycles, {(time.monotonic() - began) / done:.1f} s a cycle")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return run.returncode, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 def leading_matches(first, second):
@@ -206,14 +247,12 @@ def main(argv=None):
     raw.unlink(missing_ok=True)
     (folder / "modulator.sp").write_text(deck(stimulus, vdd, vddd, os.environ["SIGNOFF_HEADER"], netlist, raw.name))
     progress(f"simulating {options.cycles} cycles at {os.environ.get('SIGNOFF_CORNER', '?')}")
-    began = time.monotonic()
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - began
+    returncode, seconds = run_ngspice(folder, options.cycles)
     text = (folder / "ngspice.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", text):
-        raise BenchError(f"ngspice failed (exit {done.returncode}); see {folder / 'ngspice.log'}")
-    progress(f"simulated in {seconds:.0f} s")
+    if returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", text):
+        raise BenchError(f"ngspice failed (exit {returncode}); see {folder / 'ngspice.log'}")
+    progress(f"simulated in {seconds:.0f} s of CPU")
+    solver = statistics(text, options.cycles)
     vectors = rawfile.read(raw)
 
     codes, chops, units, writes = sample(vectors, stimulus, vddd)
@@ -221,16 +260,23 @@ def main(argv=None):
     errors = np.zeros(loop.ELEMENTS)
     errors[PLANTED_ELEMENT] = PLANTED_ERROR
     calibrating = np.arange(options.cycles) >= CAL_START
-    ideal, _, ideal_chops, _, _ = loop.simulate(summation, integrator, start, errors, calibrating, WINDOW)
+    ideal, _, ideal_chops, ideal_states, _ = loop.simulate(summation, integrator, start, errors, calibrating, WINDOW)
 
     print(f"seconds_per_cycle = {seconds / options.cycles:.4g}")
+    for key, value in solver.items():
+        print(f"{key}_per_cycle = {value:.1f}")
     print(f"matching_cycles = {leading_matches(codes, ideal)}")
+    settled = min(SETTLE, options.cycles - 1)
+    ideal_peaks = np.abs(ideal_states[settled:]).max(axis=0) * FULL_SCALE
+    for name, peak, ideal_peak in zip(("i1", "i2", "r"), peak_swings(vectors, stimulus, settled), ideal_peaks):
+        print(f"peak_{name}_v = {peak:.4f}")
+        print(f"ideal_peak_{name}_v = {ideal_peak:.4f}")
     if not np.array_equal(chops, ideal_chops):
         raise BenchError("the sequencer's chop bit does not follow the ideal loop's")
     measured = slice(SETTLE, SETTLE + RECORD)
     if options.cycles >= SETTLE + RECORD:
-        print(f"sndr_db = {spectrum.sndr(2 * codes[measured] - 15, SIGNAL_BIN, 16):.3f}")
-        print(f"ideal_sndr_db = {spectrum.sndr(2 * ideal[measured] - 15, SIGNAL_BIN, 16):.3f}")
+        print(f"sndr_db = {spectrum.sndr(2 * codes[measured] - 15, SIGNAL_BIN, 16, RECORD):.3f}")
+        print(f"ideal_sndr_db = {spectrum.sndr(2 * ideal[measured] - 15, SIGNAL_BIN, 16, RECORD):.3f}")
     print(f"power_mw = {power(vectors, stimulus, vdd, vddd) * 1e3:.4f}")
     if options.cycles >= FIRST_SAMPLE + WINDOW + 2:
         first = [entry for cycle, unit, entry in writes if unit == PLANTED_ELEMENT]

@@ -18,45 +18,36 @@ def power_spectrum(samples):
     return np.abs(spectrum) ** 2
 
 
-def sndr(samples, signal_bin, oversampling, harmonics_in_band=True):
+def sndr(samples, signal_bin, oversampling, record):
     """SNDR in dB of a coherent tone, rectangular window, over bins 1 to the band edge.
 
-    The tone must sit exactly on signal_bin: its period must divide the record. DC (bin 0) is
-    left out; every other bin in the band, harmonics included, counts as noise and distortion.
+    The caller states the record length it expects, and the tone must sit exactly on
+    signal_bin, which must hold the largest power in the band. DC (bin 0) is left out; every
+    other bin in the band, harmonics included, counts as noise and distortion.
     """
     samples = np.asarray(samples, dtype=float)
-    record = len(samples)
-    if record < 16 or not np.all(np.isfinite(samples)):
-        raise MeasurementError(f"a record of {record} finite samples is too short for a spectrum")
+
+    # refuse what can't be measured
+    if samples.ndim != 1 or len(samples) != record:
+        raise MeasurementError(f"the record holds {samples.size} samples, not the {record} stated")
+    if record < 16:
+        raise MeasurementError(f"a record of {record} samples is too short for a spectrum")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("the record holds samples that are not finite")
     edge = band_bins(record, oversampling)
     if not 1 <= signal_bin <= edge:
         raise MeasurementError(f"bin {signal_bin} is outside the band of {edge} bins")
+
+    # split the band into tone and the rest
     power = power_spectrum(samples)
+    band = power[1:edge + 1]
     signal = power[signal_bin]
-    noise = power[1:edge + 1].sum() - signal
     if signal <= 0:
         raise MeasurementError("the record holds no tone")
+    strongest = 1 + int(np.argmax(band))
+    if strongest != signal_bin:
+        raise MeasurementError(f"bin {strongest}, not the tone's bin {signal_bin}, is the largest in the band")
+    noise = band.sum() - signal
     if noise <= 0:
         noise = signal * 1e-30
     return 10 * np.log10(signal / noise)
-
-
-def sndr_windowed(samples, signal_bin, oversampling, guard=3):
-    """SNDR in dB with a Blackman-Harris window, for records where the tone is not coherent."""
-    samples = np.asarray(samples, dtype=float)
-    record = len(samples)
-    edge = band_bins(record, oversampling)
-    window = np.blackman(record) if record < 64 else _blackman_harris(record)
-    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
-    low, high = max(signal_bin - guard, 1), signal_bin + guard + 1
-    signal = power[low:high].sum()
-    noise = power[guard + 1:edge + 1].sum() - power[max(low, guard + 1):high].sum()
-    if signal <= 0 or noise <= 0:
-        raise MeasurementError("the record holds no tone or no noise in the band")
-    return 10 * np.log10(signal / noise)
-
-
-def _blackman_harris(length):
-    n = np.arange(length)
-    terms = (0.35875, -0.48829, 0.14128, -0.01168)
-    return sum(a * np.cos(2 * np.pi * k * n / length) for k, a in enumerate(terms))
