@@ -7,11 +7,12 @@ module sequencer_cosim #(
     input  logic [17:0] inputs,
     output logic [17:0] up,
     output logic [17:0] down,
-    output logic [26:0] status
+    output logic [31:0] status
 );
     logic chop, table_valid;
     logic [4:0] unit_under_test;
     logic [19:0] table_data;
+    logic [4:0] table_index;
 
     sequencer #(.WINDOW(WINDOW)) core (
         .clk(inputs[17]),
@@ -23,10 +24,11 @@ module sequencer_cosim #(
         .chop,
         .unit_under_test,
         .table_data,
+        .table_index,
         .table_valid
     );
 
-    assign status = {chop, unit_under_test, table_data, table_valid};
+    assign status = {chop, unit_under_test, table_data, table_index, table_valid};
 
     // report progress to the bench every 16 cycles
     int unsigned cycles = 0;

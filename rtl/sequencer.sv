@@ -14,6 +14,7 @@ module sequencer #(
     output logic        chop,
     output logic [4:0]  unit_under_test,
     output logic [19:0] table_data,
+    output logic [4:0]  table_index,
     output logic        table_valid
 );
 
@@ -85,6 +86,7 @@ module sequencer #(
             count <= '0;
             accumulator <= '0;
             table_data <= '0;
+            table_index <= '0;
             table_valid <= 1'b0;
         end else begin
             chop <= ~chop;
@@ -98,6 +100,7 @@ module sequencer #(
                     accumulator <= dumping ? '0 : total;
                 if (dumping) begin
                     table_data <= scaled[19:0];
+                    table_index <= unit_under_test;
                     table_valid <= 1'b1;
                 end
                 if (advancing) begin

@@ -12,6 +12,7 @@ module sequencer_replay;
     logic chop, table_valid;
     logic [4:0] unit_under_test;
     logic [19:0] table_data;
+    logic [4:0] table_index;
 
     sequencer #(.WINDOW(WINDOW)) dut (.*);
 
@@ -35,7 +36,8 @@ module sequencer_replay;
             rst_n = reset_level[0];
             cal_en = calibrating[0];
             #1;
-            $fdisplay(response, "%b %b %b %0d %h %b", element_up, element_down, chop, unit_under_test, table_data, table_valid);
+            $fdisplay(response, "%b %b %b %0d %h %b %0d", element_up, element_down, chop, unit_under_test, table_data,
+                      table_valid, table_index);
             #9 clk = 1'b1;
             #10 clk = 1'b0;
         end

@@ -53,6 +53,8 @@ def synthetic_vectors(stimulus, codes, chops, units, writes, vddd=1.2):
     for where, word in writes:
         valid[where], words[where] = 1, word
     vectors["v(table_valid)"] = vddd * valid[cycle]
+    for k in range(5):
+        vectors[f"v(index{k})"] = vddd * ((units[cycle] >> k) & 1)
     for k in range(20):
         vectors[f"v(table{k})"] = vddd * ((words[cycle] >> k) & 1)
     return vectors

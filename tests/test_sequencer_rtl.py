@@ -22,7 +22,7 @@ def replay(tmp_path, rows):
     subprocess.run(["vvp", "-n", str(binary), f"+stimulus={stimulus}", f"+response={response}"],
                    check=True, capture_output=True)
     lines = response.read_text().split()
-    return [lines[k:k + 6] for k in range(0, len(lines), 6)]
+    return [lines[k:k + 7] for k in range(0, len(lines), 7)]
 
 
 def thermometer(code):
@@ -63,7 +63,16 @@ def test_table_entries(run):
     for cycle, (code, calibrating_now, reset) in enumerate(zip(codes, calibrating, resets)):
         if reset and (entry := sequencer.clock(code, calibrating_now)):
             expected[cycle + 1] = entry
-    written = {cycle: (int(row[3]), int(row[4], 16)) for cycle, row in enumerate(rows) if row[5] == "1"}
+    written = {cycle: (int(row[6]), int(row[4], 16)) for cycle, row in enumerate(rows) if row[5] == "1"}
     print(f"table writes: {written}")
     assert len(expected) >= 2
     assert written == {cycle: (unit, calibration.table_word(total, WINDOW)) for cycle, (unit, total) in expected.items()}
+
+
+def test_table_index_names_the_entry_while_valid(run):
+    """The entry number comes with the word, and the unit under test has not yet moved on."""
+    codes, calibrating, resets, rows = run
+    valid = [row for row in rows if row[5] == "1"]
+    assert len(valid) >= 2
+    assert [int(row[6]) for row in valid] == [int(row[3]) for row in valid]
+    assert [int(row[6]) for row in valid] == list(range(len(valid)))

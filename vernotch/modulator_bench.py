@@ -94,7 +94,8 @@ def deck(stimulus, vdd, vddd, header, netlist, raw):
     up = " ".join(f"up{k}" for k in range(18))
     down = " ".join(f"dn{k}" for k in range(18))
     outputs = [*(f"up{k}" for k in reversed(range(18))), *(f"dn{k}" for k in reversed(range(18))), "chop",
-               *(f"unit{k}" for k in reversed(range(5))), *(f"table{k}" for k in reversed(range(20))), "table_valid"]
+               *(f"unit{k}" for k in reversed(range(5))), *(f"table{k}" for k in reversed(range(20))),
+               *(f"index{k}" for k in reversed(range(5))), "table_valid"]
     release = stimulus.edge(0) + period / 4
     enable = stimulus.edge(CAL_START) + period / 4
     includes = "\n".join(f".include {ROOT}/cells/{name}.sp" for name in PARENTS)
@@ -171,7 +172,8 @@ def sample(vectors, stimulus, vddd):
     units = sum(bits(f"unit{k}") << k for k in range(5))
     valid = bits("table_valid")
     words = sum(bits(f"table{k}") << k for k in range(20))
-    writes = [(cycle, int(units[cycle]), calibration.table_lsb(words[cycle])) for cycle in np.flatnonzero(valid)]
+    indices = sum(bits(f"index{k}") << k for k in range(5))
+    writes = [(cycle, int(indices[cycle]), calibration.table_lsb(words[cycle])) for cycle in np.flatnonzero(valid)]
     return codes, chops, units, writes
 
 
