@@ -29,6 +29,10 @@ CAL_START = SETTLE - 1
 HOLDOFF = 2
 FIRST_SAMPLE = CAL_START + HOLDOFF
 STATE_NODES = ("i1p", "i1n", "i2p", "i2n", "rp", "rn")
+# The whole circuit at the block benches' reltol runs about 80 s a cycle, too slow for CI, so it
+# runs with these settings; vernotch/solver_check.py holds them against an exact run.
+SOLVER = os.environ.get("VERNOTCH_SOLVER", "reltol=1e-3 xtrtol=7 rshunt=1e10 itl4=40")
+MAX_STEP = os.environ.get("VERNOTCH_MAX_STEP", "1n")
 STATISTICS = {"timepoints": "Accepted timepoints", "rejected": "Rejected timepoints",
               "iterations": "Transient iterations"}
 
@@ -100,14 +104,11 @@ def deck(stimulus, vdd, vddd, header, netlist, raw):
     enable = stimulus.edge(CAL_START) + period / 4
     includes = "\n".join(f".include {ROOT}/cells/{name}.sp" for name in PARENTS)
     saved = " ".join([f"v(t{k})" for k in range(15)] + [f"v({name})" for name in outputs[36:]] +
-                     ["v(clk)", "v(phi1)", "vdda#branch", "vddd#branch", *(f"v(xdut.{node})" for node in STATE_NODES),
-                      "v(xdut.wp)", "v(xdut.wn)"])
+                     ["v(clk)", "v(phi1)", "v(xdut.strobe)", "vdda#branch", "vddd#branch",
+                      *(f"v(xdut.{node})" for node in STATE_NODES), "v(xdut.wp)", "v(xdut.wn)"])
     return f"""vernotch whole modulator
 .include {header}
-* The whole circuit at the block benches' reltol runs about 80 s a cycle, too slow for CI.
-* At reltol 1e-3 alone the run stopped with a timestep too small after 12 cycles, so every node
-* gets 10 Gohm to ground (5 ms on the 5 pF held summation node) and more iterations a step.
-.option reltol=1e-3 xtrtol=7 rshunt=1e10 itl4=40
+{".option " + SOLVER if SOLVER else ""}
 .include {netlist}
 {includes}
 
@@ -149,7 +150,7 @@ aoutputs [{" ".join("d_" + n for n in outputs)}] [{" ".join(outputs)}] to_levels
 
 .control
 save {saved}
-tran 0.1n {stimulus.stop():.6g} 0 1n uic
+tran 0.1n {stimulus.stop():.6g} 0 {MAX_STEP} uic
 rusage all
 write {raw}
 .endc
@@ -175,6 +176,15 @@ def sample(vectors, stimulus, vddd):
     indices = sum(bits(f"index{k}") << k for k in range(5))
     writes = [(cycle, int(indices[cycle]), calibration.table_lsb(words[cycle])) for cycle in np.flatnonzero(valid)]
     return codes, chops, units, writes
+
+
+def flash_inputs(vectors, vddd):
+    """Differential quantiser input w at each rising strobe edge."""
+    times, strobe = vectors["time"], vectors["v(xdut.strobe)"]
+    rising = np.flatnonzero((strobe[:-1] < vddd / 2) & (strobe[1:] >= vddd / 2))
+    instants = times[rising] + (vddd / 2 - strobe[rising]) / (strobe[rising + 1] - strobe[rising]) * \
+        (times[rising + 1] - times[rising])
+    return np.interp(instants, times, vectors["v(xdut.wp)"] - vectors["v(xdut.wn)"])
 
 
 def peak_swings(vectors, stimulus, first):
@@ -258,6 +268,7 @@ def main(argv=None):
     vectors = rawfile.read(raw)
 
     codes, chops, units, writes = sample(vectors, stimulus, vddd)
+    np.savetxt(folder / "flash_inputs.txt", flash_inputs(vectors, vddd), fmt="%.7f")
     summation, integrator, start = stimulus.ideal_inputs()
     errors = np.zeros(loop.ELEMENTS)
     errors[PLANTED_ELEMENT] = PLANTED_ERROR
