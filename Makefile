@@ -8,7 +8,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 BLOCK_BENCHES := ota integrator_step comparator startup
 MODE ?= fast
 
-.PHONY: all setup test typ corners mc check clean
+.PHONY: all setup test typ corners mc crossings solver-check check clean
 
 all: check
 
@@ -36,6 +36,12 @@ corners: setup
 
 mc: setup
 	$(SIGNOFF) sim signoff/vernotch.toml comparator --corner tt --samples 30
+
+crossings: setup
+	$(PYTHON) -m vernotch.crossings $(BLOCK_BENCHES)
+
+solver-check: setup
+	$(PYTHON) -m vernotch.solver_check --corner tt --cycles 10
 
 check: test
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
