@@ -39,3 +39,26 @@ tt, which would put one corner's 275 cycles past six hours of CPU time. At relto
 tt run stopped with a timestep too small at 632 ns, so the bench also gives every node 10 Gohm to
 ground (rshunt, a 5 ms time constant on the 5 pF held summation node) and allows 40 iterations a
 timepoint (itl4).
+
+Sequencer clocked by phi1
+-------------------------
+
+The plan clocks the sequencer from clk. The rising clk edge both ends phi2 and would change the
+chop bit and the unit under test, while phi2e still connects the DAC's top plates to integrator
+1's summing nodes for 0.41 ns (ff_hot) to 0.82 ns (ss_cold) after that edge. A flip-flop and a
+multiplexer can be faster than that, and the tested element and the reference would then change
+polarity while their charge is still being transferred. The sequencer is therefore clocked by
+phi1, which rises only after phi2e and phi2 have fallen and the non-overlap gap has passed, so
+its state and the element controls change only in phi1. vernotch brings phi1 out as a pin for
+it. The comparators still decide early in phi1 and hold their decisions until the next strobe,
+so the code that the sequencer registers at phi1's rising edge is the one decided in the
+previous cycle, as before. In the whole-circuit bench the bridges and the d_cosim model have
+delays of 50 ps and 0.3 ns, no longer than a flip-flop and a few gates take in silicon.
+
+Table index output
+------------------
+
+A table word leaving the IP carried no entry number, so a user could store every weight one
+place off. The sequencer has a table_index[4:0] output, registered with table_data and valid
+while table_valid is high. It equals unit_under_test at that time, because the unit advances one
+cycle after the write.
