@@ -1,130 +1,75 @@
 * two-phase clock generator
-.subckt clockgen clk phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb strobe vddd vssa
+.subckt clockgen clk phi1 phi1b phi2 phi2b phi1e phi2e strobe strobeb vddd vssa
 
-* buffer the clock
-XMN1 clockn clk vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small load on the clock pin
-XMP1 clockn clk vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS
-XMN2 clockp clockn vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives one gate input
-XMP2 clockp clockn vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS
+* invert the clock
+XMCN clockn clk vssa vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ drives two gates of each phase-1 stack
+XMCP clockn clk vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u $ twice the NMOS
 
-* start phase 1 once phase 2 is off
-XMNNOR1a early1 clockn vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series PMOS doubled
-XMNNOR1b early1 feedback2 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as above
-XMPNOR1a nor1stack clockn vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ stacked, four times the NMOS
-XMPNOR1b early1 feedback2 nor1stack vddd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as above
-XMN10 early1n early1 vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ drives four branches
-XMP10 early1n early1 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ twice the NMOS
+* early phase 1 once phi2 is low
+* Each phase reads the other's late phase through an rppd into its own gate load, so
+* that the other phase has reached ground before this one starts.
+XRF1 phi2 phi2held vssa rppd w=1u l=9u b=0 m=1 $ 2.4 kohm into about 0.2 pF of gates
+XMA1 phi1e clockn vssa vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 0.6 pF in about 0.3 ns
+XMB1 phi1e phi2held vssa vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ as XMA1
+XMC1 stacke1 clockn vddd vddd sg13_lv_pmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=69.44u pd=69.44u $ series pair, four times the NMOS
+XMD1 phi1e phi2held stacke1 vddd sg13_lv_pmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=69.44u pd=69.44u $ as XMC1
+XMK1 phi1b phi1e vssa vssa sg13_lv_nmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u $ 1.5 pF in about 0.3 ns
+XML1 phi1b phi1e vddd vddd sg13_lv_pmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=69.44u pd=69.44u $ twice the NMOS
 
-* hold the late phase 1 about 0.5 ns longer
-XMN11 delay1a early1n vssa vssa sg13_lv_nmos w=0.5u l=0.75u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel sets the delay
-XMP11 delay1a early1n vddd vddd sg13_lv_pmos w=1u l=0.75u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
-XMN12 delay1n delay1a vssa vssa sg13_lv_nmos w=0.5u l=0.75u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ second half of the delay
-XMP12 delay1n delay1a vddd vddd sg13_lv_pmos w=1u l=0.75u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
-XMNNAND1a nand1stack early1n vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series NMOS doubled
-XMNNAND1b late1 delay1n nand1stack vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as above
-XMPNAND1a late1 early1n vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ parallel, same as the NMOS
-XMPNAND1b late1 delay1n vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as above
+* late phase 1, up with phi1e and down after it
+* phi1 starts from the same edge of phi2held as phi1e, so both rise together.
+XMG1 early1n phi1e vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ drives 0.1 pF of gates through XRE1
+XMH1 early1n phi1e vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u $ twice the NMOS
+XRE1 early1n early1held vssa rppd w=1u l=10u b=0 m=1 $ 2.6 kohm, keeps phi1 about 0.4 ns behind phi1e
+XMI1 phi1 clockn pull1 vssa sg13_lv_nmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=69.44u pd=69.44u $ series with XMM1, 1.5 pF in about 0.4 ns
+XMJ1 phi1 phi2held pull1 vssa sg13_lv_nmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=69.44u pd=69.44u $ as XMI1
+XMM1 pull1 early1held vssa vssa sg13_lv_nmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=69.44u pd=69.44u $ as XMI1
+XMN1 stack1 clockn vddd vddd sg13_lv_pmos w=64u l=0.13u ng=16 as=21.8p ad=21.8p ps=138.9u pd=138.9u $ series pair, twice XMP1
+XMO1 phi1 phi2held stack1 vddd sg13_lv_pmos w=64u l=0.13u ng=16 as=21.8p ad=21.8p ps=138.9u pd=138.9u $ as XMN1
+XMP1 phi1 early1held vddd vddd sg13_lv_pmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=69.44u pd=69.44u $ holds phi1 until phi1e has fallen
 
-* drive phi1 and phi1b
-XMN13 phi1buffer late1 vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ fanout about six
-XMP13 phi1buffer late1 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ twice the NMOS
-XMN14 phi1 phi1buffer vssa vssa sg13_lv_nmos w=10u l=0.13u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ phase load about 1.5 pF
-XMP14 phi1 phi1buffer vddd vddd sg13_lv_pmos w=20u l=0.13u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u $ twice the NMOS
-XMN15 phi1bbuffer1 late1 vssa vssa sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ matched to the phase path
-XMP15 phi1bbuffer1 late1 vddd vddd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ twice the NMOS
-XMN16 phi1bbuffer2 phi1bbuffer1 vssa vssa sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ fanout about four
-XMP16 phi1bbuffer2 phi1bbuffer1 vddd vddd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u $ twice the NMOS
-XMN17 phi1b phi1bbuffer2 vssa vssa sg13_lv_nmos w=10u l=0.13u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ complement load about 1.5 pF
-XMP17 phi1b phi1bbuffer2 vddd vddd sg13_lv_pmos w=20u l=0.13u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u $ twice the NMOS
+* early phase 2 once phi1 is low
+XRF2 phi1 phi1held vssa rppd w=1u l=9u b=0 m=1 $ 2.4 kohm into about 0.2 pF of gates
+XMA2 phi2e clk vssa vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 0.6 pF in about 0.3 ns
+XMB2 phi2e phi1held vssa vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ as XMA2
+XMC2 stacke2 clk vddd vddd sg13_lv_pmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=69.44u pd=69.44u $ series pair, four times the NMOS
+XMD2 phi2e phi1held stacke2 vddd sg13_lv_pmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=69.44u pd=69.44u $ as XMC2
+XMK2 phi2b phi2e vssa vssa sg13_lv_nmos w=11u l=0.13u ng=4 as=3.74p ad=3.74p ps=24.72u pd=24.72u $ 1 pF in about 0.3 ns
+XML2 phi2b phi2e vddd vddd sg13_lv_pmos w=22u l=0.13u ng=8 as=7.48p ad=7.48p ps=49.44u pd=49.44u $ twice the NMOS
 
-* drive the early phase 1
-XMN18 phi1ebuffer1 early1n vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matched to the late path
-XMP18 phi1ebuffer1 early1n vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
-XMN19 phi1ebuffer2 phi1ebuffer1 vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ fanout about three
-XMP19 phi1ebuffer2 phi1ebuffer1 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ twice the NMOS
-XMN1A phi1e phi1ebuffer2 vssa vssa sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u $ early phase load about 0.6 pF
-XMP1A phi1e phi1ebuffer2 vddd vddd sg13_lv_pmos w=10u l=0.13u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ twice the NMOS
-XMN1B phi1ebbuffer early1n vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fanout about five
-XMP1B phi1ebbuffer early1n vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS
-XMN1C phi1eb phi1ebbuffer vssa vssa sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u $ early phase load about 0.6 pF
-XMP1C phi1eb phi1ebbuffer vddd vddd sg13_lv_pmos w=10u l=0.13u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ twice the NMOS
+* late phase 2, up with phi2e and down after it
+XMG2 early2n phi2e vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives 70 fF of gates through XRE2
+XMH2 early2n phi2e vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the NMOS
+XRE2 early2n early2held vssa rppd w=1u l=10u b=0 m=1 $ 2.6 kohm, keeps phi2 about 0.4 ns behind phi2e
+XMI2 phi2 clk pull2 vssa sg13_lv_nmos w=22u l=0.13u ng=8 as=7.48p ad=7.48p ps=49.44u pd=49.44u $ series with XMM2, 1 pF in about 0.4 ns
+XMJ2 phi2 phi1held pull2 vssa sg13_lv_nmos w=22u l=0.13u ng=8 as=7.48p ad=7.48p ps=49.44u pd=49.44u $ as XMI2
+XMM2 pull2 early2held vssa vssa sg13_lv_nmos w=22u l=0.13u ng=8 as=7.48p ad=7.48p ps=49.44u pd=49.44u $ as XMI2
+XMN2 stack2 clk vddd vddd sg13_lv_pmos w=44u l=0.13u ng=16 as=15p ad=15p ps=98.88u pd=98.88u $ series pair, twice XMP2
+XMO2 phi2 phi1held stack2 vddd sg13_lv_pmos w=44u l=0.13u ng=16 as=15p ad=15p ps=98.88u pd=98.88u $ as XMN2
+XMP2 phi2 early2held vddd vddd sg13_lv_pmos w=22u l=0.13u ng=8 as=7.48p ad=7.48p ps=49.44u pd=49.44u $ holds phi2 until phi2e has fallen
 
-* feed phase 1 back to the other side
-XMN1D feedback1n phi1 vssa vssa sg13_lv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sets the non-overlap
-XMP1D feedback1n phi1 vddd vddd sg13_lv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
-XMN1E feedback1 feedback1n vssa vssa sg13_lv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ second half of the gap
-XMP1E feedback1 feedback1n vddd vddd sg13_lv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
+* delay the strobe from phi1
+* An rppd and MIM delay stands in for an inverter chain because one smooth ramp costs the
+* simulator far fewer steps. The inverter trips near half the supply, so the delay is
+* about 0.7 RC at any supply, and RC grows at the slow corners, as w's settling does.
+XRD phi1 delayed vssa rppd w=0.5u l=50u b=0 m=1 $ 26 kohm
+XCD delayed vssa cap_cmim w=10u l=10u $ 150 fF, RC about 4 ns
+XMW delayedn delayed vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum, one gate pair
+XMX delayedn delayed vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS
 
-* start phase 2 once phase 1 is off
-XMNNOR2a early2 clockp vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series PMOS doubled
-XMNNOR2b early2 feedback1 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as above
-XMPNOR2a nor2stack clockp vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ stacked, four times the NMOS
-XMPNOR2b early2 feedback1 nor2stack vddd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as above
-XMN20 early2n early2 vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ drives four branches
-XMP20 early2n early2 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ twice the NMOS
+* strobe while the clock is high and the delay has passed, so it falls with phi1e
+XMQ strobe clockn vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drops the strobe ahead of phi1
+XMR strobe delayedn vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XMS stacks delayedn vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u $ series pair, the strobe rises in about 0.3 ns
+XMT strobe clockn stacks vddd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u $ as XMS
+XMU strobeb strobe vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ 15 tails and resets, 0.3 pF
+XMV strobeb strobe vddd vddd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ twice the NMOS
 
-* hold the late phase 2 about 0.5 ns longer
-XMN21 delay2a early2n vssa vssa sg13_lv_nmos w=0.5u l=0.75u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel sets the delay
-XMP21 delay2a early2n vddd vddd sg13_lv_pmos w=1u l=0.75u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
-XMN22 delay2n delay2a vssa vssa sg13_lv_nmos w=0.5u l=0.75u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ second half of the delay
-XMP22 delay2n delay2a vddd vddd sg13_lv_pmos w=1u l=0.75u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
-XMNNAND2a nand2stack early2n vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series NMOS doubled
-XMNNAND2b late2 delay2n nand2stack vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as above
-XMPNAND2a late2 early2n vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ parallel, same as the NMOS
-XMPNAND2b late2 delay2n vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as above
-
-* drive phi2 and phi2b
-XMN23 phi2buffer late2 vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ fanout about six
-XMP23 phi2buffer late2 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ twice the NMOS
-XMN24 phi2 phi2buffer vssa vssa sg13_lv_nmos w=10u l=0.13u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ phase load about 1.5 pF
-XMP24 phi2 phi2buffer vddd vddd sg13_lv_pmos w=20u l=0.13u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u $ twice the NMOS
-XMN25 phi2bbuffer1 late2 vssa vssa sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ matched to the phase path
-XMP25 phi2bbuffer1 late2 vddd vddd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ twice the NMOS
-XMN26 phi2bbuffer2 phi2bbuffer1 vssa vssa sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ fanout about four
-XMP26 phi2bbuffer2 phi2bbuffer1 vddd vddd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u $ twice the NMOS
-XMN27 phi2b phi2bbuffer2 vssa vssa sg13_lv_nmos w=10u l=0.13u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ complement load about 1.5 pF
-XMP27 phi2b phi2bbuffer2 vddd vddd sg13_lv_pmos w=20u l=0.13u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u $ twice the NMOS
-
-* drive the early phase 2
-XMN28 phi2ebuffer1 early2n vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matched to the late path
-XMP28 phi2ebuffer1 early2n vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
-XMN29 phi2ebuffer2 phi2ebuffer1 vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ fanout about three
-XMP29 phi2ebuffer2 phi2ebuffer1 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ twice the NMOS
-XMN2A phi2e phi2ebuffer2 vssa vssa sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u $ early phase load about 0.6 pF
-XMP2A phi2e phi2ebuffer2 vddd vddd sg13_lv_pmos w=10u l=0.13u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ twice the NMOS
-XMN2B phi2ebbuffer early2n vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fanout about five
-XMP2B phi2ebbuffer early2n vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS
-XMN2C phi2eb phi2ebbuffer vssa vssa sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u $ early phase load about 0.6 pF
-XMP2C phi2eb phi2ebbuffer vddd vddd sg13_lv_pmos w=10u l=0.13u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ twice the NMOS
-
-* feed phase 2 back to the other side
-XMN2D feedback2n phi2 vssa vssa sg13_lv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sets the non-overlap
-XMP2D feedback2n phi2 vddd vddd sg13_lv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
-XMN2E feedback2 feedback2n vssa vssa sg13_lv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ second half of the gap
-XMP2E feedback2 feedback2n vddd vddd sg13_lv_pmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
-
-* raise the strobe about 5 ns after phi1
-* The summation forms w by charge sharing once phi1 is on, so the comparators wait for it.
-XMNS1 strobe1 early1n vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum
-XMPS1 strobe1 early1n vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
-XMNDL1 strobedelay1 strobe1 vssa vssa sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel sets the delay
-XMPDL1 strobedelay1 strobe1 vddd vddd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
-XMNDL2 strobedelay2 strobedelay1 vssa vssa sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as above
-XMPDL2 strobedelay2 strobedelay1 vddd vddd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as above
-XMNDL3 strobedelay3 strobedelay2 vssa vssa sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as above
-XMPDL3 strobedelay3 strobedelay2 vddd vddd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as above
-XMNDL4 strobedelay4 strobedelay3 vssa vssa sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as above
-XMPDL4 strobedelay4 strobedelay3 vddd vddd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as above
-
-* strobe high while phase 1 and its delayed copy are both high, so it still falls early
-XMNSA strobe2 strobe1 strobestack vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series NMOS doubled
-XMNSB strobestack strobedelay4 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as above
-XMPSA strobe2 strobe1 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parallel, same as the NMOS
-XMPSB strobe2 strobedelay4 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as above
-XMNS3 strobe3 strobe2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum load on the gate
-XMPS3 strobe3 strobe2 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS
-XMNS4 strobe4 strobe3 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fanout about four
-XMPS4 strobe4 strobe3 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS
-XMNS5 strobe strobe4 vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ 15 comparators, about 0.3 pF
-XMPS5 strobe strobe4 vddd vddd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.7u pd=18.7u $ twice the NMOS
+* wiring
+XCW1 clockn vssa cparasitic c=10f
+XCW2 early1n vssa cparasitic c=5f
+XCW3 early2n vssa cparasitic c=5f
+XCW4 delayed vssa cparasitic c=5f
+XCW5 delayedn vssa cparasitic c=2f
+XCW6 strobe vssa cparasitic c=5f
 .ends
