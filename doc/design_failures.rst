@@ -10,8 +10,21 @@ Bootstrap bottom plate dips below ground
 At ff_hot the boost capacitor's bottom plate floated while the switch gate charged at turn-on,
 and dipped to -0.19 V, which put 1.51 V across the gate and source of the kick device. The device
 that ties the bottom plate to the input (MI) was widened from 2 um to 4 um, which cut the dip to
--0.09 V. A phi-gated device that held the bottom plate on the input also removed the dip, but it
-leaked the boost charge through the top-plate charger, so it was taken out again.
+-0.09 V with ideal phases. With aligned phases the dip was still -0.28 V at tt and -0.33 V at
+ss_cold (up to 1.48 V on XMK), so the boost capacitor is now 15 um square. Driven by the clock
+generator, whose phib falls after phi rises, the dip is -0.11 to -0.19 V at every corner and
+crossing, and XMK stays under 1.4 V.
+
+Bootstrap cascode over 1.5 V at turn-off
+----------------------------------------
+
+The bootstrap bench's device-voltage print showed 1.56 V across the drain and source of the
+discharge cascode XMC at ss_cold when the switch turned off. XMD pulled XMC's source to ground
+while the gate node was still boosted, and while the switch was on that source floated a
+threshold below vdda, so XMC carried the whole excess of the boosted gate over it. A PMOS (XMG,
+gated by phib) now holds the source at vdda while the switch is on, XMC is 2 um wide so that it
+follows XMD's current as a source follower, and XMD is 0.4 um long to limit that current. The
+worst drain-source voltage is now 1.41 V.
 
 DAC vcm gates too slow at ss_cold
 ---------------------------------
@@ -129,3 +142,42 @@ trial step and cut the timestep each time. The bridge now reads low below 0.3 vd
 changes the sequencer's input once. With that change a 130-cycle run at tt finished, but ff_hot
 still stopped at 4.78 us (cycle 95), again just after a strobe, so the cause is not settled and
 the whole-circuit rows stay on the pending list.
+
+Clock phases overlapped in their tails
+--------------------------------------
+
+In the first cut of the smaller clock generator, each early phase started directly from the
+other side's late phase, and the new phase reached 10% of the supply while the old one was still
+above it, by 65 to 89 ps at tt. Each side now reads the other side's late phase through an rppd
+into its own gate load, which keeps the two phases apart at 10% and 90% of the swing by 0.08 to
+0.29 ns at every corner and crossing (clock generator bench).
+
+Early and late phases nearly coincident at ff_hot
+-------------------------------------------------
+
+With one inverter between an early phase and its late phase, the early phase had reached 10%
+only 12 ps before the late phase left 90% at ff_hot. A 2.6 kohm rppd into the late driver's gates
+now gives 0.10 to 0.33 ns.
+
+Slow strobe edge
+----------------
+
+Feeding the strobe's RC delay straight into the strobe gate gave a 1.1 ns rise. An inverter that
+trips near half the supply now sits on the RC node, so the rise is 0.26 to 0.46 ns and the delay
+is about 0.7 RC at any supply.
+
+Sharper clock edges did not save timepoints
+-------------------------------------------
+
+Doubling or halving every driver in the clock generator changed its accepted timepoints by no
+more than 10%, because the number of steps an edge takes hardly depends on its speed. Only fewer
+edges one after another reduce the count.
+
+Linearity bench read settling as distortion
+-------------------------------------------
+
+With 3.75 pF left on integrator 1's outputs in phi2, the output still moved by 0.5% at the end of
+phi2, and the fit of the input-linearity bench showed a third-order term of 3.4e-3 at tt. With
+the summation's 2 pF, the real phi2 load, it is 1.1e-4. Sampling the held input voltage halfway
+between phi1e opening and phi2e closing read about 1% low, because phi1 was already falling, so
+the bench samples it 20 ps after phi1e opens.
