@@ -100,7 +100,7 @@ def deck(stimulus, vdd, vddd, header, netlist, raw):
     outputs = [*(f"up{k}" for k in reversed(range(18))), *(f"dn{k}" for k in reversed(range(18))), "chop",
                *(f"unit{k}" for k in reversed(range(5))), *(f"table{k}" for k in reversed(range(20))),
                *(f"index{k}" for k in reversed(range(5))), "table_valid"]
-    breakpoints = " ".join(["0 0"] + [f"{(2 + 0.25 * k) * 1e-9:.4g} {(k % 2) * 1e-3:g}" for k in range(29)] +
+    breakpoints = " ".join(["0 0"] + [f"{(2 + 0.5 * k) * 1e-9:.4g} {(k % 2) * 1e-3:g}" for k in range(15)] +
                            [f"{period:.6g} 0"])
     release = stimulus.edge(0) + period / 4
     enable = stimulus.edge(CAL_START) + period / 4
@@ -133,7 +133,7 @@ rinn inn_source inn {SOURCE_OHMS}
 * step breakpoints across the strobe window
 * The kit's PSP model has no Newton limiting, and ngspice starts each retry of a failed step from
 * the failed iterate for such a model, so a comparator that regenerates inside one long step can
-* send the solution to NaN for good. Breakpoints every 0.25 ns from 2 to 9 ns after each rising
+* send the solution to NaN for good. Breakpoints every 0.5 ns from 2 to 9 ns after each rising
 * clock edge keep the steps short wherever the strobe fires.
 vsteps steps 0 pwl({breakpoints}) r=0 td={stimulus.edge(0) - 100e-12:.6g}
 rsteps steps 0 1meg
