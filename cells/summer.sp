@@ -1,10 +1,10 @@
 * feedforward summation
-.subckt summer up un i1p i1n i2p i2n rp rn wp wn wreset phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb vdda vssa
+.subckt summer up un i1p i1n i2p i2n rp rn wp wn vrefp phi1 phi1b phi2 phi2b phi2e vdda vssa
 
 * summing caps, weights 1 : 1 : 0.25 : 0.25
-* the positive inputs sum on wn and the negative ones on wp, because charge
-* sharing in phi1 inverts the tracked sum
-XCUP wn bup cap_cmim w=36.5u l=36.5u $ 2 pF, twice the flash gate load per branch and more
+* the positive inputs sum on wn and the negative ones on wp, because moving the bottom
+* plates off their inputs in phi1 inverts the tracked sum
+XCUP wn bup cap_cmim w=36.5u l=36.5u $ 2 pF, well above the flash gate load
 XC1P wn b1p cap_cmim w=36.5u l=36.5u $ same weight as the input
 XC2P wn b2p cap_cmim w=18.25u l=18.25u $ quarter weight
 XCRP wn brp cap_cmim w=18.25u l=18.25u $ quarter weight
@@ -18,44 +18,50 @@ XBUP up bup phi2 phi2b vdda vssa bootstrap
 XBUN un bun phi2 phi2b vdda vssa bootstrap
 
 * track the loop filter in phi2
-XMT1P b1p phi2 i1p vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tau under 1 ns with 2 pF
-XPT1P b1p phi2b i1p vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the NMOS
-XMT1N b1n phi2 i1n vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tau under 1 ns with 2 pF
-XPT1N b1n phi2b i1n vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the NMOS
-XMT2P b2p phi2 i2p vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ scaled with its cap
-XPT2P b2p phi2b i2p vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS
-XMT2N b2n phi2 i2n vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ scaled with its cap
-XPT2N b2n phi2b i2n vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS
-XMTRP brp phi2 rp vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ scaled with its cap
-XPTRP brp phi2b rp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS
-XMTRN brn phi2 rn vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ scaled with its cap
-XPTRN brn phi2b rn vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS
+* Sized at ss_cold, where both devices of a gate at 0.55 V are near threshold and a
+* 10 um pair is about 9.5 kohm.
+XMT1P b1p phi2 i1p vssa sg13_lv_nmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=94.7u pd=94.7u $ about 1.2 kohm at ss_cold, 2.4 ns with 2 pF
+XPT1P b1p phi2b i1p vdda sg13_lv_pmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=94.7u pd=94.7u $ equal to the NMOS
+XMT1N b1n phi2 i1n vssa sg13_lv_nmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=94.7u pd=94.7u $ as XMT1P
+XPT1N b1n phi2b i1n vdda sg13_lv_pmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=94.7u pd=94.7u $ as XPT1P
+XMT2P b2p phi2 i2p vssa sg13_lv_nmos w=24u l=0.13u ng=4 as=4.08p ad=4.08p ps=28.08u pd=28.08u $ about 4 kohm at ss_cold, 2 ns with 0.5 pF
+XPT2P b2p phi2b i2p vdda sg13_lv_pmos w=24u l=0.13u ng=4 as=4.08p ad=4.08p ps=28.08u pd=28.08u $ equal to the NMOS
+XMT2N b2n phi2 i2n vssa sg13_lv_nmos w=24u l=0.13u ng=4 as=4.08p ad=4.08p ps=28.08u pd=28.08u $ as XMT2P
+XPT2N b2n phi2b i2n vdda sg13_lv_pmos w=24u l=0.13u ng=4 as=4.08p ad=4.08p ps=28.08u pd=28.08u $ as XPT2P
+XMTRP brp phi2 rp vssa sg13_lv_nmos w=24u l=0.13u ng=4 as=4.08p ad=4.08p ps=28.08u pd=28.08u $ as XMT2P
+XPTRP brp phi2b rp vdda sg13_lv_pmos w=24u l=0.13u ng=4 as=4.08p ad=4.08p ps=28.08u pd=28.08u $ as XPT2P
+XMTRN brn phi2 rn vssa sg13_lv_nmos w=24u l=0.13u ng=4 as=4.08p ad=4.08p ps=28.08u pd=28.08u $ as XMT2P
+XPTRN brn phi2b rn vdda sg13_lv_pmos w=24u l=0.13u ng=4 as=4.08p ad=4.08p ps=28.08u pd=28.08u $ as XPT2P
 
-* short the bottom plates across once phi2 falls
-* shorting instead of switching to vcm keeps the output common mode at vcm and
-* halves the resistance seen by the differential charge
-* the shorts close on phi2 rather than phi1 so that w has settled through the
-* non-overlap gap before the strobe, which rises only 0.3 ns after phi1
-XMSU bup phi2b bun vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ settles 2 pF in under 0.5 ns
-XPSU bup phi2 bun vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ twice the NMOS
-XMS1 b1p phi2b b1n vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ settles 2 pF in under 0.5 ns
-XPS1 b1p phi2 b1n vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ twice the NMOS
-XMS2 b2p phi2b b2n vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ scaled with its cap
-XPS2 b2p phi2 b2n vdda sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ twice the NMOS
-XMSR brp phi2b brn vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ scaled with its cap
-XPSR brp phi2 brn vdda sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ twice the NMOS
+* short the input plates across in phi1
+* The input pair keeps its own common mode, so the input common mode never reaches w.
+XMSU bup phi1 bun vssa sg13_lv_nmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=94.7u pd=94.7u $ about 1.2 kohm at ss_cold, 1.2 ns with 2 pF a side
+XPSU bup phi1b bun vdda sg13_lv_pmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=94.7u pd=94.7u $ equal to the NMOS
 
-* reset the summing nodes, opened early
-* The reset level is vrefn, below the ladder's middle: when the strobe rises, the 15
-* comparators' PMOS inputs kick the floating w up by about 0.35 V, which brings its common
-* mode near the taps' 0.55 V as the pairs decide. Reset to vcm, w sat 0.3 V above the taps,
-* the signal pairs starved and the top comparator never tripped.
-XMRP wp phi2e wreset vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ clears the kickback of 6 pF in a few ns
-XMRN wn phi2e wreset vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ as XMRP
+* move the loop-filter plates to vrefp in phi1
+* These plates hold the common mode of w, so the flash's kickback lands on 3 pF a side
+* and not on the wiring alone. Reset at ground and lifted by 0.35 V through these caps,
+* w sits near 0.33 V, where the flash's PMOS pairs have overdrive at ss_cold.
+XPA1P b1p phi1b vrefp vdda sg13_lv_pmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=94.7u pd=94.7u $ about 50 ohm, so w's common mode sees the 2 pF within the kickback
+XPA1N b1n phi1b vrefp vdda sg13_lv_pmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=94.7u pd=94.7u $ as XPA1P
+XPA2P b2p phi1b vrefp vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ scaled with its cap
+XPA2N b2n phi1b vrefp vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ scaled with its cap
+XPARP brp phi1b vrefp vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ scaled with its cap
+XPARN brn phi1b vrefp vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ scaled with its cap
+
+* reset the summing nodes to ground, opened early
+XMRP wp phi2e vssa vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=2.04p ad=2.04p ps=14.68u pd=14.68u $ under 1.5 ns with 5 pF at ss_cold, where 4 um left 1.3% behind
+XMRN wn phi2e vssa vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=2.04p ad=2.04p ps=14.68u pd=14.68u $ as XMRP
 
 * wiring
 XCWP wp vssa cparasitic c=30f
 XCWN wn vssa cparasitic c=30f
 XCWUP bup vssa cparasitic c=10f
 XCWUN bun vssa cparasitic c=10f
+XCW1P b1p vssa cparasitic c=10f
+XCW1N b1n vssa cparasitic c=10f
+XCW2P b2p vssa cparasitic c=5f
+XCW2N b2n vssa cparasitic c=5f
+XCWRP brp vssa cparasitic c=5f
+XCWRN brn vssa cparasitic c=5f
 .ends
