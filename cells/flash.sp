@@ -4,7 +4,7 @@
 * threshold ladder
 * 80 units from vrefn to vrefp, tap 0 15 units up; adjacent taps are two units apart,
 * so a step is FS/40 at w, g FS/15 for the summation gain g = 0.375
-XR1 laddertapm7 vrefn vssa rppd w=1u l=1.5u b=0 m=1  $ about 450 ohm, 18 uA from the reference
+XR1 laddertapm7 vrefn vssa rppd w=1u l=1.5u b=0 m=1  $ about 450 ohm, 19 uA from the reference
 XR2 mid2 laddertapm7 vssa rppd w=1u l=1.5u b=0 m=1
 XR3 laddertapm6 mid2 vssa rppd w=1u l=1.5u b=0 m=1
 XR4 mid4 laddertapm6 vssa rppd w=1u l=1.5u b=0 m=1
@@ -108,7 +108,7 @@ XRS7 tap7 laddertap7 vssa rppd w=1u l=9.77u b=0 m=1
 * A tap carries two gates, w carries fifteen; these caps give each gate the same share of
 * capacitance on both, to ground and across each symmetric pair, so the kickback moves w
 * and the taps alike.
-XCTM7 tapm7 vssa cap_cmim w=17u l=17u
+XCTM7 tapm7 vssa cap_cmim w=17u l=17u $ 0.43 pF, two fifteenths of the 3.2 pF that holds w to ground
 XCTM6 tapm6 vssa cap_cmim w=17u l=17u
 XCTM5 tapm5 vssa cap_cmim w=17u l=17u
 XCTM4 tapm4 vssa cap_cmim w=17u l=17u
@@ -123,7 +123,7 @@ XCT4 tap4 vssa cap_cmim w=17u l=17u
 XCT5 tap5 vssa cap_cmim w=17u l=17u
 XCT6 tap6 vssa cap_cmim w=17u l=17u
 XCT7 tap7 vssa cap_cmim w=17u l=17u
-XCX1 tap1 tapm1 cap_cmim w=9.3u l=9.3u
+XCX1 tap1 tapm1 cap_cmim w=9.3u l=9.3u $ 0.13 pF, the share of the summing caps that w sees across the pair
 XCX2 tap2 tapm2 cap_cmim w=9.3u l=9.3u
 XCX3 tap3 tapm3 cap_cmim w=9.3u l=9.3u
 XCX4 tap4 tapm4 cap_cmim w=9.3u l=9.3u
@@ -134,7 +134,7 @@ XCX7 tap7 tapm7 cap_cmim w=9.3u l=9.3u
 * lift the common mode of w in phi1
 * w leaves the summation at about 0.31 V; a 0.9 V step through these caps brings it to
 * the common mode of the taps before the strobe.
-XCEP wp lift cap_cmim w=8.7u l=8.7u
+XCEP wp lift cap_cmim w=8.7u l=8.7u $ 0.11 pF, set by the common mode of the taps at tt
 XCEN wn lift cap_cmim w=8.7u l=8.7u
 XPL lift phi1b vrefp vddd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10.68u pd=10.68u $ holds the lift caps through the kickback
 XNL lift phi1b vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ to ground otherwise
