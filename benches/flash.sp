@@ -25,7 +25,6 @@ Vphi1b phi1b 0 PULSE({vddd} 0 0.5n 0.2n 0.2n 23.8n 50n)
 Vphi2 phi2 0 PULSE(0 {vddd} 26n 0.2n 0.2n 23.4n 50n)
 Vphi2b phi2b 0 PULSE({vddd} 0 26n 0.2n 0.2n 23.4n 50n)
 Vphi2e phi2e 0 PULSE(0 {vddd} 26n 0.2n 0.2n 23n 50n)
-Vstrobe strobe 0 PULSE(0 {vddd} 10n 0.2n 0.2n 14.3n 50n)
 Vstrobeb strobeb 0 PULSE({vddd} 0 10n 0.2n 0.2n 14.3n 50n)
 
 * input levels from a fixed seed, uniform over 0.9 FS, changed in phi1 of each cycle
@@ -84,7 +83,7 @@ XCRN rn vssa cap_cmim w=25u l=25u
 
 * summation and flash with the top level's wiring
 XSUM up un i1p i1n i2p i2n rp rn wp wn vrefp phi1 phi1b phi2 phi2b phi2e vdda vssa summer
-XFLASH wp wn vrefp vrefn phi1b strobe strobeb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddd vssa flash
+XFLASH wp wn vrefp vrefn phi1b strobeb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddd vssa flash
 XCWP wp vssa cparasitic c=20f
 XCWN wn vssa cparasitic c=20f
 XCT0 t0 vssa cparasitic c=5f

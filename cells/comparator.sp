@@ -1,5 +1,5 @@
 * StrongARM comparator with threshold pair
-.subckt comparator inp inn refp refn strobe strobeb q qb vddd vssa
+.subckt comparator inp inn refp refn strobeb q qb vddd vssa
 
 * tail switch
 XMT tail strobeb vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10.68u pd=10.68u $ keeps the pairs at high overdrive, which cuts their common-mode sensitivity

@@ -1,5 +1,5 @@
 * flash quantiser
-.subckt flash wp wn vrefp vrefn phi1b strobe strobeb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddd vssa
+.subckt flash wp wn vrefp vrefn phi1b strobeb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddd vssa
 
 * threshold ladder
 * 80 units from vrefn to vrefp, tap 0 15 units up; adjacent taps are two units apart,
@@ -141,19 +141,19 @@ XNL lift phi1b vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.6
 XCL lift vssa cparasitic c=5f
 
 * comparators
-XQ0 wp wn tapm7 tap7 strobe strobeb t0 tb0 vddd vssa comparator
-XQ1 wp wn tapm6 tap6 strobe strobeb t1 tb1 vddd vssa comparator
-XQ2 wp wn tapm5 tap5 strobe strobeb t2 tb2 vddd vssa comparator
-XQ3 wp wn tapm4 tap4 strobe strobeb t3 tb3 vddd vssa comparator
-XQ4 wp wn tapm3 tap3 strobe strobeb t4 tb4 vddd vssa comparator
-XQ5 wp wn tapm2 tap2 strobe strobeb t5 tb5 vddd vssa comparator
-XQ6 wp wn tapm1 tap1 strobe strobeb t6 tb6 vddd vssa comparator
-XQ7 wp wn tap0 tap0 strobe strobeb t7 tb7 vddd vssa comparator
-XQ8 wp wn tap1 tapm1 strobe strobeb t8 tb8 vddd vssa comparator
-XQ9 wp wn tap2 tapm2 strobe strobeb t9 tb9 vddd vssa comparator
-XQ10 wp wn tap3 tapm3 strobe strobeb t10 tb10 vddd vssa comparator
-XQ11 wp wn tap4 tapm4 strobe strobeb t11 tb11 vddd vssa comparator
-XQ12 wp wn tap5 tapm5 strobe strobeb t12 tb12 vddd vssa comparator
-XQ13 wp wn tap6 tapm6 strobe strobeb t13 tb13 vddd vssa comparator
-XQ14 wp wn tap7 tapm7 strobe strobeb t14 tb14 vddd vssa comparator
+XQ0 wp wn tapm7 tap7 strobeb t0 tb0 vddd vssa comparator
+XQ1 wp wn tapm6 tap6 strobeb t1 tb1 vddd vssa comparator
+XQ2 wp wn tapm5 tap5 strobeb t2 tb2 vddd vssa comparator
+XQ3 wp wn tapm4 tap4 strobeb t3 tb3 vddd vssa comparator
+XQ4 wp wn tapm3 tap3 strobeb t4 tb4 vddd vssa comparator
+XQ5 wp wn tapm2 tap2 strobeb t5 tb5 vddd vssa comparator
+XQ6 wp wn tapm1 tap1 strobeb t6 tb6 vddd vssa comparator
+XQ7 wp wn tap0 tap0 strobeb t7 tb7 vddd vssa comparator
+XQ8 wp wn tap1 tapm1 strobeb t8 tb8 vddd vssa comparator
+XQ9 wp wn tap2 tapm2 strobeb t9 tb9 vddd vssa comparator
+XQ10 wp wn tap3 tapm3 strobeb t10 tb10 vddd vssa comparator
+XQ11 wp wn tap4 tapm4 strobeb t11 tb11 vddd vssa comparator
+XQ12 wp wn tap5 tapm5 strobeb t12 tb12 vddd vssa comparator
+XQ13 wp wn tap6 tapm6 strobeb t13 tb13 vddd vssa comparator
+XQ14 wp wn tap7 tapm7 strobeb t14 tb14 vddd vssa comparator
 .ends
