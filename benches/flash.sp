@@ -1,4 +1,4 @@
-Flash transient over 100 strobes with the summation
+Flash thresholds on the ladder with the summation and the clock generator
 .include ../cells/flash.sp
 
 .param osr32=0
@@ -19,49 +19,65 @@ Vcmsource vcmsource 0 0.55
 Rcm vcmsource vcm 10
 XCCM vcm vssa cap_cmim w=80u l=80u
 
-* phases at 20 MHz with 200 ps edges
-Vphi1 phi1 0 PULSE(0 {vddd} 0.5n 0.2n 0.2n 23.8n 50n)
-Vphi1b phi1b 0 PULSE({vddd} 0 0.5n 0.2n 0.2n 23.8n 50n)
-Vphi2 phi2 0 PULSE(0 {vddd} 26n 0.2n 0.2n 23.4n 50n)
-Vphi2b phi2b 0 PULSE({vddd} 0 26n 0.2n 0.2n 23.4n 50n)
-Vphi2e phi2e 0 PULSE(0 {vddd} 26n 0.2n 0.2n 23n 50n)
-Vstrobeb strobeb 0 PULSE({vddd} 0 10n 0.2n 0.2n 14.3n 50n)
+* clock through 50 ohm with 200 ps edges, rising at 5 ns and every 50 ns after
+Vclk clocksource 0 PULSE(0 {vddd} 5n 0.2n 0.2n 24.8n 50n)
+Rclk clocksource clk 50
+Xclock clk phi1 phi1b phi2 phi2b phi1e phi2e strobe strobeb vddd vssa clockgen
 
-* input levels from a fixed seed, uniform over 0.9 FS, changed in phi1 of each cycle
-Vud ud 0 PWL(0n -0.4607 22n -0.4607 22.2n 0.4378 72n 0.4378 72.2n 0.3324 122n 0.3324
-+ 122.2n -0.3086 172n -0.3086 172.2n -0.0058 222n -0.0058 222.2n -0.0636 272n -0.0636
-+ 272.2n 0.191 322n 0.191 322.2n 0.3638 372n 0.3638 372.2n -0.5117 422n -0.5117
-+ 422.2n -0.5943 472n -0.5943 472.2n 0.4231 522n 0.4231 522.2n -0.0847 572n -0.0847
-+ 572.2n 0.3305 622n 0.3305 622.2n -0.6273 672n -0.6273 672.2n -0.0688 722n -0.0688
-+ 722.2n 0.2791 772n 0.2791 772.2n -0.3418 822n -0.3418 822.2n 0.561 872n 0.561
-+ 872.2n 0.5058 922n 0.5058 922.2n -0.5915 972n -0.5915 972.2n -0.5979 1022n -0.5979
-+ 1022.2n 0.0522 1072n 0.0522 1072.2n 0.5533 1122n 0.5533 1122.2n -0.1497 1172n -0.1497
-+ 1172.2n -0.3571 1222n -0.3571 1222.2n -0.0981 1272n -0.0981 1272.2n -0.5934 1322n -0.5934
-+ 1322.2n -0.3507 1372n -0.3507 1372.2n -0.0783 1422n -0.0783 1422.2n -0.0053 1472n -0.0053
-+ 1472.2n -0.3363 1522n -0.3363 1522.2n -0.3391 1572n -0.3391 1572.2n -0.3543 1622n -0.3543
-+ 1622.2n -0.0509 1672n -0.0509 1672.2n -0.2649 1722n -0.2649 1722.2n -0.6029 1772n -0.6029
-+ 1772.2n 0.4253 1822n 0.4253 1822.2n 0.0711 1872n 0.0711 1872.2n 0.1793 1922n 0.1793
-+ 1922.2n -0.3958 1972n -0.3958 1972.2n 0.6206 2022n 0.6206 2022.2n 0.4535 2072n 0.4535
-+ 2072.2n -0.4777 2122n -0.4777 2122.2n -0.2108 2172n -0.2108 2172.2n 0.2791 2222n 0.2791
-+ 2222.2n 0.2661 2272n 0.2661 2272.2n 0.5499 2322n 0.5499 2322.2n -0.0981 2372n -0.0981
-+ 2372.2n 0.4158 2422n 0.4158 2422.2n 0.2146 2472n 0.2146 2472.2n -0.2478 2522n -0.2478
-+ 2522.2n 0.1104 2572n 0.1104 2572.2n 0.4819 2622n 0.4819 2622.2n 0.4362 2672n 0.4362
-+ 2672.2n 0.0067 2722n 0.0067 2722.2n 0.1121 2772n 0.1121 2772.2n -0.5865 2822n -0.5865
-+ 2822.2n -0.3241 2872n -0.3241 2872.2n 0.3747 2922n 0.3747 2922.2n -0.108 2972n -0.108
-+ 2972.2n -0.412 3022n -0.412 3022.2n 0.0615 3072n 0.0615 3072.2n 0.2558 3122n 0.2558
-+ 3122.2n 0.2199 3172n 0.2199 3172.2n -0.1579 3222n -0.1579 3222.2n -0.0769 3272n -0.0769
-+ 3272.2n 0.0106 3322n 0.0106 3322.2n 0.3508 3372n 0.3508 3372.2n 0.0264 3422n 0.0264
-+ 3422.2n -0.1345 3472n -0.1345 3472.2n -0.013 3522n -0.013 3522.2n -0.5927 3572n -0.5927
-+ 3572.2n -0.5752 3622n -0.5752 3622.2n 0.2563 3672n 0.2563 3672.2n 0.6088 3722n 0.6088
-+ 3722.2n 0.1174 3772n 0.1174 3772.2n -0.1341 3822n -0.1341 3822.2n -0.4154 3872n -0.4154
-+ 3872.2n 0.0028 3922n 0.0028 3922.2n 0.6074 3972n 0.6074 3972.2n 0.3409 4022n 0.3409
-+ 4022.2n 0.0499 4072n 0.0499 4072.2n 0.454 4122n 0.454 4122.2n -0.3375 4172n -0.3375
-+ 4172.2n 0.0174 4222n 0.0174 4222.2n 0.5701 4272n 0.5701 4272.2n 0.098 4322n 0.098
-+ 4322.2n -0.0515 4372n -0.0515 4372.2n -0.2907 4422n -0.2907 4422.2n 0.0605 4472n 0.0605
-+ 4472.2n 0.576 4522n 0.576 4522.2n -0.6228 4572n -0.6228 4572.2n 0.3574 4622n 0.3574
-+ 4622.2n 0.4038 4672n 0.4038 4672.2n 0.4866 4722n 0.4866 4722.2n 0.303 4772n 0.303
-+ 4772.2n 0.3895 4822n 0.3895 4822.2n 0.0235 4872n 0.0235 4872.2n 0.0773 4922n 0.0773
-+ 4922.2n -0.0931 4972n -0.0931 4972.2n -0.5593)
+* rest of the top level's phase load as wiring
+XCLphi1 phi1 vssa cparasitic c=1p
+XCLphi1b phi1b vssa cparasitic c=1p
+XCLphi2 phi2 vssa cparasitic c=0.7p
+XCLphi2b phi2b vssa cparasitic c=0.7p
+XCLphi1e phi1e vssa cparasitic c=0.5p
+XCLphi2e phi2e vssa cparasitic c=0.4p
+
+* successive approximation of the top, middle and bottom trip points in turn
+* Each takes 6 decisions with a step that halves from 0.25 LSB at the input, so it
+* resolves 0.0078 LSB within 0.49 LSB of the nominal threshold.
+Vstep step 0 PWL(0n 0.02333333 74n 0.02333333 74.5n 0.01166667 124n 0.01166667
++ 124.5n 0.005833333 174n 0.005833333 174.5n 0.002916667 224n 0.002916667 224.5n 0.001458333
++ 274n 0.001458333 274.5n 0.0007291667 324n 0.0007291667 324.5n 0.02333333 374n 0.02333333
++ 374.5n 0.01166667 424n 0.01166667 424.5n 0.005833333 474n 0.005833333 474.5n 0.002916667
++ 524n 0.002916667 524.5n 0.001458333 574n 0.001458333 574.5n 0.0007291667 624n 0.0007291667
++ 624.5n 0.02333333 674n 0.02333333 674.5n 0.01166667 724n 0.01166667 724.5n 0.005833333
++ 774n 0.005833333 774.5n 0.002916667 824n 0.002916667 824.5n 0.001458333 874n 0.001458333
++ 874.5n 0.0007291667 924n 0.0007291667 924.5n 0.02333333)
+Vwindow window 0 PWL(0n 0 70n 0 70.5n 1 72.5n 1 73n 0 120n 0 120.5n 1 122.5n 1 123n 0 170n 0
++ 170.5n 1 172.5n 1 173n 0 220n 0 220.5n 1 222.5n 1 223n 0 270n 0 270.5n 1 272.5n 1 273n 0
++ 320n 0 320.5n 1 322.5n 1 323n 0 370n 0 370.5n 1 372.5n 1 373n 0 420n 0 420.5n 1 422.5n 1
++ 423n 0 470n 0 470.5n 1 472.5n 1 473n 0 520n 0 520.5n 1 522.5n 1 523n 0 570n 0 570.5n 1
++ 572.5n 1 573n 0 620n 0 620.5n 1 622.5n 1 623n 0 670n 0 670.5n 1 672.5n 1 673n 0 720n 0
++ 720.5n 1 722.5n 1 723n 0 770n 0 770.5n 1 772.5n 1 773n 0 820n 0 820.5n 1 822.5n 1 823n 0
++ 870n 0 870.5n 1 872.5n 1 873n 0 920n 0 920.5n 1 922.5n 1 923n 0)
+Vselecttop selecttop 0 PWL(0n 1 324n 1 324.5n 0)
+Vselectmiddle selectmiddle 0 PWL(0n 0 324n 0 324.5n 1 624n 1 624.5n 0)
+Vselectbottom selectbottom 0 PWL(0n 0 624n 0 624.5n 1)
+Bheldtop 0 heldtop I = 1p * v(step) * v(window) * v(selecttop) / 2.5n * tanh(-10 * (2 * v(t14) / v(vddd) - 1))
+Cheldtop heldtop 0 1p
+Rheldtop heldtop 0 1T
+Bheldmiddle 0 heldmiddle I = 1p * v(step) * v(window) * v(selectmiddle) / 2.5n * tanh(-10 * (2 * v(t7) / v(vddd) - 1))
+Cheldmiddle heldmiddle 0 1p
+Rheldmiddle heldmiddle 0 1T
+Bheldbottom 0 heldbottom I = 1p * v(step) * v(window) * v(selectbottom) / 2.5n * tanh(-10 * (2 * v(t0) / v(vddd) - 1))
+Cheldbottom heldbottom 0 1p
+Rheldbottom heldbottom 0 1T
+
+* the same search on an ideal comparator 0.123 LSB above the top threshold
+* It samples its input at the end of phi2 and decides with the strobe.
+Bheldcheck 0 heldcheck I = 1p * v(step) * v(window) * v(selecttop) / 2.5n * tanh(-10 * (2 * v(decidedcheck) - 1))
+Cheldcheck heldcheck 0 1p
+Rheldcheck heldcheck 0 1T
+Bucheck ucheck 0 V = 0.653333 + v(heldcheck)
+Strackcheck ucheck sampledcheck phi2 0 switchcheck
+Csampledcheck sampledcheck 0 1p
+Bcomparecheck comparedcheck 0 V = v(sampledcheck) > 0.664813 ? 1 : 0
+Sdecidecheck comparedcheck decidedcheck strobe 0 switchcheck
+Cdecidedcheck decidedcheck 0 1p
+.model switchcheck sw vt=0.6 vh=0.05 ron=1 roff=1e12
+
+* input from 1 kohm a side
+Bud ud 0 V = v(selecttop) * (0.653333 + v(heldtop)) + v(selectmiddle) * (0.000000 + v(heldmiddle)) + v(selectbottom) * (-0.653333 + v(heldbottom))
 Bup usp 0 V = 0.55 + v(ud) / 2
 Bun usn 0 V = 0.55 - v(ud) / 2
 Rup usp up 1k
@@ -82,8 +98,8 @@ XCRP rp vssa cap_cmim w=25u l=25u
 XCRN rn vssa cap_cmim w=25u l=25u
 
 * summation and flash with the top level's wiring
-XSUM up un i1p i1n i2p i2n rp rn wp wn vrefp phi1 phi1b phi2 phi2b phi2e vdda vssa summer
-XFLASH wp wn vrefp vrefn phi1b strobeb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddd vssa flash
+XSUM up un i1p i1n i2p i2n rp rn wp wn wreset vrefp vrefn phi1 phi1b phi2 phi2b phi2e vdda vssa summer
+XFLASH wp wn wreset vrefp vrefn phi2e strobeb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddd vssa flash
 XCWP wp vssa cparasitic c=20f
 XCWN wn vssa cparasitic c=20f
 XCT0 t0 vssa cparasitic c=5f
@@ -103,39 +119,37 @@ XCT13 t13 vssa cparasitic c=5f
 XCT14 t14 vssa cparasitic c=5f
 
 .control
-save vddd ud t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-tran 1n 5050n
+save wp wn ud phi2 strobeb t0 t7 t14 heldtop heldmiddle heldbottom heldcheck
+tran 1n 1005n
 
-* compare each code with the ideal quantiser of the tracked input
-let code = (v(t0) + v(t1) + v(t2) + v(t3) + v(t4) + v(t5) + v(t6) + v(t7) + v(t8) + v(t9) + v(t10) + v(t11) + v(t12) + v(t13) + v(t14)) / v(vddd)
-let fs = 0.7
-let strobes = 0
-let code_errors = 0
-let gross_errors = 0
-let cycle = 1
-while cycle <= 100
-  let tread = cycle * 50n + 22n
-  let tinput = cycle * 50n - 1n
-  meas tran got find code at=$&tread
-  meas tran level find v(ud) at=$&tinput
-  let ideal = 0
-  let k = 0
-  while k < 15
-    if level > (2 * k - 14) / 15 * fs
-      let ideal = ideal + 1
-    end
-    let k = k + 1
-  end
-  let miss = abs(got - ideal)
-  if miss > 0.5
-    let code_errors = code_errors + 1
-  end
-  if miss > 1.5
-    let gross_errors = gross_errors + 1
-  end
-  let strobes = strobes + 1
-  let cycle = cycle + 1
-end
-print strobes code_errors gross_errors
+* trip points after the last update of each search
+let lsb = 0.09333333
+meas tran top_trip find v(heldtop) at=1004n
+let top_error_lsb = top_trip / lsb
+meas tran middle_trip find v(heldmiddle) at=1004n
+let middle_error_lsb = middle_trip / lsb
+meas tran bottom_trip find v(heldbottom) at=1004n
+let bottom_error_lsb = bottom_trip / lsb
+meas tran check_trip find v(heldcheck) at=1004n
+let search_check_lsb = check_trip / lsb
+
+* gain of the input to w just before the strobe at the top trip point
+let wdiff = v(wp) - v(wn)
+meas tran strobe_fall when v(strobeb)=0.5 fall=1 from=305n
+let tgain = strobe_fall - 0.3n
+meas tran wtop find wdiff at=tgain
+meas tran utop find v(ud) at=tgain
+let gain = wtop / utop
+
+* settling of w from its reset to the top threshold
+meas tran phi2_fall when v(phi2)=0.5 fall=1 from=102n
+meas tran strobe_next when v(strobeb)=0.5 fall=1 from=102n
+let tfinal = strobe_next - 0.2n
+meas tran wfinal find wdiff at=tfinal
+let werror = abs(wdiff - wfinal)
+meas tran tsettled when werror=1e-4 fall=last from=phi2_fall to=tfinal
+let w_settle_ns = 1e9 * (tsettled - phi2_fall)
+let strobe_delay_ns = 1e9 * (strobe_next - phi2_fall)
+print top_error_lsb middle_error_lsb bottom_error_lsb search_check_lsb gain w_settle_ns strobe_delay_ns
 .endc
 .end

@@ -9,6 +9,9 @@ Vssa vssa 0 0
 Vrefpsource vrefpsource 0 0.9
 Rrefp vrefpsource vrefp 10
 XCREFP vrefp vssa cap_cmim w=80u l=80u
+Vrefnsource vrefnsource 0 0.2
+Rrefn vrefnsource vrefn 10
+XCREFN vrefn vssa cap_cmim w=80u l=80u
 Vcmsource vcmsource 0 0.55
 Rcm vcmsource vcm 10
 XCCM vcm vssa cap_cmim w=80u l=80u
@@ -53,13 +56,18 @@ XCI2N i2n vssa cap_cmim w=25u l=25u
 XCRP rp vssa cap_cmim w=25u l=25u
 XCRN rn vssa cap_cmim w=25u l=25u
 
+* reset level from the flash's ladder, 6 units under tap 0
+Vresetsource resetsource 0 0.235
+Rreset resetsource wreset 0.5k
+XCRESET wreset vssa cap_cmim w=36.5u l=36.5u
+
 * summation with the flash's gate load and the top level's wiring
-XSUM up un i1p i1n i2p i2n rp rn wp wn vrefp phi1 phi1b phi2 phi2b phi2e vdda vssa summer
+XSUM up un i1p i1n i2p i2n rp rn wp wn wreset vrefp vrefn phi1 phi1b phi2 phi2b phi2e vdda vssa summer
 XCWP wp vssa cparasitic c=170f
 XCWN wn vssa cparasitic c=170f
 
 .control
-save wp wn
+save wp wn i(vrefpsource) i(vrefnsource) i(vresetsource) i(ei1p) i(ei2p) i(erp)
 tran 1n 460n
 
 * w at the strobe time of each cycle
@@ -82,5 +90,18 @@ let residue_c1 = (r1 - idle) / (w1 - idle)
 let residue_c2 = (r2 - idle) / (w2 - idle)
 let residue_c3 = (rr - idle) / (wr - idle)
 print gain c1 c2 c3 residue_u residue_c1 residue_c2 residue_c3
+
+* charge drawn in the idle cycle, from 0.5 ns before phi1 to the next
+meas tran vrefp_charge integ i(vrefpsource) from=0 to=50n
+meas tran vrefn_charge integ i(vrefnsource) from=0 to=50n
+meas tran i1_phi2 integ i(ei1p) from=25.5n to=50.5n
+meas tran i2_phi2 integ i(ei2p) from=25.5n to=50.5n
+meas tran r_phi2 integ i(erp) from=25.5n to=50.5n
+let vrefp_pc = -1e12 * vrefp_charge
+let vrefn_pc = -1e12 * vrefn_charge
+let ota1_phi2_pc = -1e12 * i1_phi2
+let ota2_i2_phi2_pc = -1e12 * i2_phi2
+let ota2_r_phi2_pc = -1e12 * r_phi2
+print vrefp_pc vrefn_pc ota1_phi2_pc ota2_i2_phi2_pc ota2_r_phi2_pc
 .endc
 .end

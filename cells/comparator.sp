@@ -2,43 +2,48 @@
 .subckt comparator inp inn refp refn strobeb q qb vddd vssa
 
 * tail switch
-XMT tail strobeb vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10.68u pd=10.68u $ keeps the pairs at high overdrive, which cuts their common-mode sensitivity
+XMT tail strobeb vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10.68u pd=10.68u
 
 * signal and threshold pairs
-* The pairs are small so that their gate charge kicks w and the taps by tens of mV only.
-XM1 dp inp tail vddd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3 um2 for about 1.3 mV of threshold spread each
-XM2 dn inn tail vddd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matched to XM1
-XM3 dp refn tail vddd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ equal to the signal pair
-XM4 dn refp tail vddd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ equal to the signal pair
+* Each gate's area is bounded by the kick on w, which has 3.3 pF a side to hold its
+* common mode against fifteen channels; the long channel keeps the current-factor
+* mismatch, set by the absolute length spread, under the threshold mismatch.
+XM1 dp inp tail vddd sg13_lv_pmos w=6u l=1u ng=2 as=1.53p ad=1.02p ps=9.36u pd=6.68u $ 6 um2, 0.9 mV threshold spread
+XM2 dn inn tail vddd sg13_lv_pmos w=6u l=1u ng=2 as=1.53p ad=1.02p ps=9.36u pd=6.68u
+XM3 dp refn tail vddd sg13_lv_pmos w=6u l=1u ng=2 as=1.53p ad=1.02p ps=9.36u pd=6.68u
+XM4 dn refp tail vddd sg13_lv_pmos w=6u l=1u ng=2 as=1.53p ad=1.02p ps=9.36u pd=6.68u
 
 * regenerative latch
-XM5 x y dp vddd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 um2, its spread counts almost fully at the input
-XM6 y x dn vddd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to XM5
-XM7 x y vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 um2, because 0.3 um2 gave 11 mV of offset at w
-XM8 y x vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to XM7
+* The PMOS half is strong against the pairs, so dp and dn stay below the tail while the
+* pairs integrate; a weaker one took over the decision and its own spread dominated.
+XM5 x y dp vddd sg13_lv_pmos w=16u l=0.25u ng=4 as=3.4p ad=2.72p ps=21.4u pd=17.36u $ 2u/0.5u gave 6.8 mV at w
+XM6 y x dn vddd sg13_lv_pmos w=16u l=0.25u ng=4 as=3.4p ad=2.72p ps=21.4u pd=17.36u
+XM7 x y vssa vssa sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 um2
+XM8 y x vssa vssa sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reset while the strobe is low
-XMR1 dp strobeb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clears in the strobe low time
-XMR2 dn strobeb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XMR1
-XMR3 x strobeb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XMR1
-XMR4 y strobeb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XMR1
+XMR1 dp strobeb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ their release spread counted 1.4 mV at 0.5 um
+XMR2 dn strobeb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR3 x strobeb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR4 y strobeb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * hold the decision until the next one
-* x or y at the rail overrides the weak keeper. Both rise together only to about one
-* threshold before they split, where the pull-downs are still far weaker than the keeper.
-XMK1 q qb vddd vddd sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak keeper
-XMK2 q qb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ keeper
-XMK3 qb q vddd vddd sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak keeper
-XMK4 qb q vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ keeper
-XMS1 q x vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ w below the threshold clears q
-XMS2 qb y vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ w above the threshold sets q
+* x and y pass a threshold before they split, so a set device already conducts then and
+* its gate charge depends on the output it holds. Minimum set devices keep that memory
+* under 0.2 mV; at 1.5 um the comparator toggled within 2.5 mV of its threshold.
+XMK1 q qb vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak keeper
+XMK2 q qb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMK3 qb q vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak keeper
+XMK4 qb q vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMS1 q x vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ w below the threshold clears q
+XMS2 qb y vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ w above the threshold sets q
 
 * wiring
 XCTAIL tail vssa cparasitic c=4f
 XCDP dp vssa cparasitic c=2f
 XCDN dn vssa cparasitic c=2f
-XCX x vssa cparasitic c=2f
-XCY y vssa cparasitic c=2f
+XCX x vssa cparasitic c=8f
+XCY y vssa cparasitic c=8f
 XCQ q vssa cparasitic c=2f
 XCQB qb vssa cparasitic c=2f
 .ends

@@ -1,144 +1,152 @@
 * flash quantiser
-.subckt flash wp wn vrefp vrefn phi1b strobeb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddd vssa
+.subckt flash wp wn wreset vrefp vrefn phi2e strobeb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddd vssa
 
 * threshold ladder
-* 80 units from vrefn to vrefp, tap 0 15 units up; adjacent taps are two units apart,
-* so a step is FS/40 at w, g FS/15 for the summation gain g = 0.375
-XR1 laddertapm7 vrefn vssa rppd w=1u l=1.5u b=0 m=1  $ about 450 ohm, 19 uA from the reference
-XR2 mid2 laddertapm7 vssa rppd w=1u l=1.5u b=0 m=1
-XR3 laddertapm6 mid2 vssa rppd w=1u l=1.5u b=0 m=1
-XR4 mid4 laddertapm6 vssa rppd w=1u l=1.5u b=0 m=1
-XR5 laddertapm5 mid4 vssa rppd w=1u l=1.5u b=0 m=1
-XR6 mid6 laddertapm5 vssa rppd w=1u l=1.5u b=0 m=1
-XR7 laddertapm4 mid6 vssa rppd w=1u l=1.5u b=0 m=1
-XR8 mid8 laddertapm4 vssa rppd w=1u l=1.5u b=0 m=1
-XR9 laddertapm3 mid8 vssa rppd w=1u l=1.5u b=0 m=1
-XR10 mid10 laddertapm3 vssa rppd w=1u l=1.5u b=0 m=1
-XR11 laddertapm2 mid10 vssa rppd w=1u l=1.5u b=0 m=1
-XR12 mid12 laddertapm2 vssa rppd w=1u l=1.5u b=0 m=1
-XR13 laddertapm1 mid12 vssa rppd w=1u l=1.5u b=0 m=1
-XR14 mid14 laddertapm1 vssa rppd w=1u l=1.5u b=0 m=1
-XR15 laddertap0 mid14 vssa rppd w=1u l=1.5u b=0 m=1
-XR16 mid16 laddertap0 vssa rppd w=1u l=1.5u b=0 m=1
-XR17 laddertap1 mid16 vssa rppd w=1u l=1.5u b=0 m=1
-XR18 mid18 laddertap1 vssa rppd w=1u l=1.5u b=0 m=1
-XR19 laddertap2 mid18 vssa rppd w=1u l=1.5u b=0 m=1
-XR20 mid20 laddertap2 vssa rppd w=1u l=1.5u b=0 m=1
-XR21 laddertap3 mid20 vssa rppd w=1u l=1.5u b=0 m=1
-XR22 mid22 laddertap3 vssa rppd w=1u l=1.5u b=0 m=1
-XR23 laddertap4 mid22 vssa rppd w=1u l=1.5u b=0 m=1
-XR24 mid24 laddertap4 vssa rppd w=1u l=1.5u b=0 m=1
-XR25 laddertap5 mid24 vssa rppd w=1u l=1.5u b=0 m=1
-XR26 mid26 laddertap5 vssa rppd w=1u l=1.5u b=0 m=1
-XR27 laddertap6 mid26 vssa rppd w=1u l=1.5u b=0 m=1
-XR28 mid28 laddertap6 vssa rppd w=1u l=1.5u b=0 m=1
-XR29 laddertap7 mid28 vssa rppd w=1u l=1.5u b=0 m=1
-XR30 top1 laddertap7 vssa rppd w=1u l=1.5u b=0 m=1
-XR31 top2 top1 vssa rppd w=1u l=1.5u b=0 m=1
-XR32 top3 top2 vssa rppd w=1u l=1.5u b=0 m=1
-XR33 top4 top3 vssa rppd w=1u l=1.5u b=0 m=1
-XR34 top5 top4 vssa rppd w=1u l=1.5u b=0 m=1
-XR35 top6 top5 vssa rppd w=1u l=1.5u b=0 m=1
-XR36 top7 top6 vssa rppd w=1u l=1.5u b=0 m=1
-XR37 top8 top7 vssa rppd w=1u l=1.5u b=0 m=1
-XR38 top9 top8 vssa rppd w=1u l=1.5u b=0 m=1
-XR39 top10 top9 vssa rppd w=1u l=1.5u b=0 m=1
-XR40 top11 top10 vssa rppd w=1u l=1.5u b=0 m=1
-XR41 top12 top11 vssa rppd w=1u l=1.5u b=0 m=1
-XR42 top13 top12 vssa rppd w=1u l=1.5u b=0 m=1
-XR43 top14 top13 vssa rppd w=1u l=1.5u b=0 m=1
-XR44 top15 top14 vssa rppd w=1u l=1.5u b=0 m=1
-XR45 top16 top15 vssa rppd w=1u l=1.5u b=0 m=1
-XR46 top17 top16 vssa rppd w=1u l=1.5u b=0 m=1
-XR47 top18 top17 vssa rppd w=1u l=1.5u b=0 m=1
-XR48 top19 top18 vssa rppd w=1u l=1.5u b=0 m=1
-XR49 top20 top19 vssa rppd w=1u l=1.5u b=0 m=1
-XR50 top21 top20 vssa rppd w=1u l=1.5u b=0 m=1
-XR51 top22 top21 vssa rppd w=1u l=1.5u b=0 m=1
-XR52 top23 top22 vssa rppd w=1u l=1.5u b=0 m=1
-XR53 top24 top23 vssa rppd w=1u l=1.5u b=0 m=1
-XR54 top25 top24 vssa rppd w=1u l=1.5u b=0 m=1
-XR55 top26 top25 vssa rppd w=1u l=1.5u b=0 m=1
-XR56 top27 top26 vssa rppd w=1u l=1.5u b=0 m=1
-XR57 top28 top27 vssa rppd w=1u l=1.5u b=0 m=1
-XR58 top29 top28 vssa rppd w=1u l=1.5u b=0 m=1
-XR59 top30 top29 vssa rppd w=1u l=1.5u b=0 m=1
-XR60 top31 top30 vssa rppd w=1u l=1.5u b=0 m=1
-XR61 top32 top31 vssa rppd w=1u l=1.5u b=0 m=1
-XR62 top33 top32 vssa rppd w=1u l=1.5u b=0 m=1
-XR63 top34 top33 vssa rppd w=1u l=1.5u b=0 m=1
-XR64 top35 top34 vssa rppd w=1u l=1.5u b=0 m=1
-XR65 top36 top35 vssa rppd w=1u l=1.5u b=0 m=1
-XR66 top37 top36 vssa rppd w=1u l=1.5u b=0 m=1
-XR67 top38 top37 vssa rppd w=1u l=1.5u b=0 m=1
-XR68 top39 top38 vssa rppd w=1u l=1.5u b=0 m=1
-XR69 top40 top39 vssa rppd w=1u l=1.5u b=0 m=1
-XR70 top41 top40 vssa rppd w=1u l=1.5u b=0 m=1
-XR71 top42 top41 vssa rppd w=1u l=1.5u b=0 m=1
-XR72 top43 top42 vssa rppd w=1u l=1.5u b=0 m=1
-XR73 top44 top43 vssa rppd w=1u l=1.5u b=0 m=1
-XR74 top45 top44 vssa rppd w=1u l=1.5u b=0 m=1
-XR75 top46 top45 vssa rppd w=1u l=1.5u b=0 m=1
-XR76 top47 top46 vssa rppd w=1u l=1.5u b=0 m=1
-XR77 top48 top47 vssa rppd w=1u l=1.5u b=0 m=1
-XR78 top49 top48 vssa rppd w=1u l=1.5u b=0 m=1
-XR79 top50 top49 vssa rppd w=1u l=1.5u b=0 m=1
-XR80 vrefp top50 vssa rppd w=1u l=1.5u b=0 m=1
+* 40 units of 17.5 mV from vrefn; tap 0 is 8 units up, at 0.34 V, and adjacent taps are a
+* unit apart, which is 2 FS/15 at w for the summation gain of 0.375. Every unit is drawn
+* alike, so the taps keep their ratio over temperature.
+XR1 ladderm7 vrefn vssa rppd w=2u l=2u b=0 m=1 $ about 0.3 kohm, 60 uA from the reference
+XR2 wreset ladderm7 vssa rppd w=2u l=2u b=0 m=1
+XR3 ladderm5 wreset vssa rppd w=2u l=2u b=0 m=1
+XR4 ladderm4 ladderm5 vssa rppd w=2u l=2u b=0 m=1
+XR5 ladderm3 ladderm4 vssa rppd w=2u l=2u b=0 m=1
+XR6 ladderm2 ladderm3 vssa rppd w=2u l=2u b=0 m=1
+XR7 ladderm1 ladderm2 vssa rppd w=2u l=2u b=0 m=1
+XR8 ladder0 ladderm1 vssa rppd w=2u l=2u b=0 m=1
+XR9 ladder1 ladder0 vssa rppd w=2u l=2u b=0 m=1
+XR10 ladder2 ladder1 vssa rppd w=2u l=2u b=0 m=1
+XR11 ladder3 ladder2 vssa rppd w=2u l=2u b=0 m=1
+XR12 ladder4 ladder3 vssa rppd w=2u l=2u b=0 m=1
+XR13 ladder5 ladder4 vssa rppd w=2u l=2u b=0 m=1
+XR14 ladder6 ladder5 vssa rppd w=2u l=2u b=0 m=1
+XR15 ladder7 ladder6 vssa rppd w=2u l=2u b=0 m=1
+XR16 ladder_16 ladder7 vssa rppd w=2u l=2u b=0 m=1
+XR17 ladder_17 ladder_16 vssa rppd w=2u l=2u b=0 m=1
+XR18 ladder_18 ladder_17 vssa rppd w=2u l=2u b=0 m=1
+XR19 ladder_19 ladder_18 vssa rppd w=2u l=2u b=0 m=1
+XR20 ladder_20 ladder_19 vssa rppd w=2u l=2u b=0 m=1
+XR21 ladder_21 ladder_20 vssa rppd w=2u l=2u b=0 m=1
+XR22 ladder_22 ladder_21 vssa rppd w=2u l=2u b=0 m=1
+XR23 ladder_23 ladder_22 vssa rppd w=2u l=2u b=0 m=1
+XR24 ladder_24 ladder_23 vssa rppd w=2u l=2u b=0 m=1
+XR25 ladder_25 ladder_24 vssa rppd w=2u l=2u b=0 m=1
+XR26 ladder_26 ladder_25 vssa rppd w=2u l=2u b=0 m=1
+XR27 ladder_27 ladder_26 vssa rppd w=2u l=2u b=0 m=1
+XR28 ladder_28 ladder_27 vssa rppd w=2u l=2u b=0 m=1
+XR29 ladder_29 ladder_28 vssa rppd w=2u l=2u b=0 m=1
+XR30 ladder_30 ladder_29 vssa rppd w=2u l=2u b=0 m=1
+XR31 ladder_31 ladder_30 vssa rppd w=2u l=2u b=0 m=1
+XR32 ladder_32 ladder_31 vssa rppd w=2u l=2u b=0 m=1
+XR33 ladder_33 ladder_32 vssa rppd w=2u l=2u b=0 m=1
+XR34 ladder_34 ladder_33 vssa rppd w=2u l=2u b=0 m=1
+XR35 ladder_35 ladder_34 vssa rppd w=2u l=2u b=0 m=1
+XR36 ladder_36 ladder_35 vssa rppd w=2u l=2u b=0 m=1
+XR37 ladder_37 ladder_36 vssa rppd w=2u l=2u b=0 m=1
+XR38 ladder_38 ladder_37 vssa rppd w=2u l=2u b=0 m=1
+XR39 ladder_39 ladder_38 vssa rppd w=2u l=2u b=0 m=1
+XR40 vrefp ladder_39 vssa rppd w=2u l=2u b=0 m=1
+XCL1 ladderm7 vssa cparasitic c=2f
+XCL2 wreset vssa cparasitic c=2f
+XCL3 ladderm5 vssa cparasitic c=2f
+XCL4 ladderm4 vssa cparasitic c=2f
+XCL5 ladderm3 vssa cparasitic c=2f
+XCL6 ladderm2 vssa cparasitic c=2f
+XCL7 ladderm1 vssa cparasitic c=2f
+XCL8 ladder0 vssa cparasitic c=2f
+XCL9 ladder1 vssa cparasitic c=2f
+XCL10 ladder2 vssa cparasitic c=2f
+XCL11 ladder3 vssa cparasitic c=2f
+XCL12 ladder4 vssa cparasitic c=2f
+XCL13 ladder5 vssa cparasitic c=2f
+XCL14 ladder6 vssa cparasitic c=2f
+XCL15 ladder7 vssa cparasitic c=2f
+XCL16 ladder_16 vssa cparasitic c=2f
+XCL17 ladder_17 vssa cparasitic c=2f
+XCL18 ladder_18 vssa cparasitic c=2f
+XCL19 ladder_19 vssa cparasitic c=2f
+XCL20 ladder_20 vssa cparasitic c=2f
+XCL21 ladder_21 vssa cparasitic c=2f
+XCL22 ladder_22 vssa cparasitic c=2f
+XCL23 ladder_23 vssa cparasitic c=2f
+XCL24 ladder_24 vssa cparasitic c=2f
+XCL25 ladder_25 vssa cparasitic c=2f
+XCL26 ladder_26 vssa cparasitic c=2f
+XCL27 ladder_27 vssa cparasitic c=2f
+XCL28 ladder_28 vssa cparasitic c=2f
+XCL29 ladder_29 vssa cparasitic c=2f
+XCL30 ladder_30 vssa cparasitic c=2f
+XCL31 ladder_31 vssa cparasitic c=2f
+XCL32 ladder_32 vssa cparasitic c=2f
+XCL33 ladder_33 vssa cparasitic c=2f
+XCL34 ladder_34 vssa cparasitic c=2f
+XCL35 ladder_35 vssa cparasitic c=2f
+XCL36 ladder_36 vssa cparasitic c=2f
+XCL37 ladder_37 vssa cparasitic c=2f
+XCL38 ladder_38 vssa cparasitic c=2f
+XCL39 ladder_39 vssa cparasitic c=2f
 
-* feed every tap through the same resistance
-* Each series resistor tops its ladder node up to 25 units, so all taps recover from the
-* kickback with about 8 ns: slow against the decision, fast against the cycle.
-XRSM7 tapm7 laddertapm7 vssa rppd w=1u l=36.02u b=0 m=1
-XRSM6 tapm6 laddertapm6 vssa rppd w=1u l=33.17u b=0 m=1
-XRSM5 tapm5 laddertapm5 vssa rppd w=1u l=30.47u b=0 m=1
-XRSM4 tapm4 laddertapm4 vssa rppd w=1u l=27.92u b=0 m=1
-XRSM3 tapm3 laddertapm3 vssa rppd w=1u l=25.52u b=0 m=1
-XRSM2 tapm2 laddertapm2 vssa rppd w=1u l=23.27u b=0 m=1
-XRSM1 tapm1 laddertapm1 vssa rppd w=1u l=21.17u b=0 m=1
-XRS0 tap0 laddertap0 vssa rppd w=1u l=19.22u b=0 m=1
-XRS1 tap1 laddertap1 vssa rppd w=1u l=17.42u b=0 m=1
-XRS2 tap2 laddertap2 vssa rppd w=1u l=15.77u b=0 m=1
-XRS3 tap3 laddertap3 vssa rppd w=1u l=14.27u b=0 m=1
-XRS4 tap4 laddertap4 vssa rppd w=1u l=12.92u b=0 m=1
-XRS5 tap5 laddertap5 vssa rppd w=1u l=11.72u b=0 m=1
-XRS6 tap6 laddertap6 vssa rppd w=1u l=10.67u b=0 m=1
-XRS7 tap7 laddertap7 vssa rppd w=1u l=9.77u b=0 m=1
+* reset level of w
+* w is reset 6 units under tap 0, and the loop-filter plates lift it by that much in
+* phi1, so w meets the taps at their common mode.
+XCRESET wreset vssa cap_cmim w=36.5u l=36.5u $ 2 pF, holds the level while w returns to it
+
+* sample the taps with w
+XMSM7 tapm7 phi2e ladderm7 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 kohm with the ladder at ss_cold, 3.6 ns into the tap
+XMSM6 tapm6 phi2e wreset vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSM5 tapm5 phi2e ladderm5 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSM4 tapm4 phi2e ladderm4 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSM3 tapm3 phi2e ladderm3 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSM2 tapm2 phi2e ladderm2 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSM1 tapm1 phi2e ladderm1 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS0 tap0 phi2e ladder0 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS1 tap1 phi2e ladder1 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS2 tap2 phi2e ladder2 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS3 tap3 phi2e ladder3 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS4 tap4 phi2e ladder4 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS5 tap5 phi2e ladder5 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS6 tap6 phi2e ladder6 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS7 tap7 phi2e ladder7 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * tap caps
-* A tap carries two gates, w carries fifteen; these caps give each gate the same share of
-* capacitance on both, to ground and across each symmetric pair, so the kickback moves w
-* and the taps alike.
-XCTM7 tapm7 vssa cap_cmim w=17u l=17u $ 0.43 pF, two fifteenths of the 3.2 pF that holds w to ground
-XCTM6 tapm6 vssa cap_cmim w=17u l=17u
-XCTM5 tapm5 vssa cap_cmim w=17u l=17u
-XCTM4 tapm4 vssa cap_cmim w=17u l=17u
-XCTM3 tapm3 vssa cap_cmim w=17u l=17u
-XCTM2 tapm2 vssa cap_cmim w=17u l=17u
-XCTM1 tapm1 vssa cap_cmim w=17u l=17u
-XCT0 tap0 vssa cap_cmim w=17u l=17u
-XCT1 tap1 vssa cap_cmim w=17u l=17u
-XCT2 tap2 vssa cap_cmim w=17u l=17u
-XCT3 tap3 vssa cap_cmim w=17u l=17u
-XCT4 tap4 vssa cap_cmim w=17u l=17u
-XCT5 tap5 vssa cap_cmim w=17u l=17u
-XCT6 tap6 vssa cap_cmim w=17u l=17u
-XCT7 tap7 vssa cap_cmim w=17u l=17u
-XCX1 tap1 tapm1 cap_cmim w=9.3u l=9.3u $ 0.13 pF, the share of the summing caps that w sees across the pair
+* A tap carries two gates and w fifteen. Each gate gets the same share of capacitance on
+* both, to ground and across its pair, so the kick of the pairs moves taps and w alike.
+XCTM7 tapm7 vssa cap_cmim w=16.3u l=16.3u $ 0.4 pF, two fifteenths of the 3 pF anchored on w
+XCTM6 tapm6 vssa cap_cmim w=16.3u l=16.3u
+XCTM5 tapm5 vssa cap_cmim w=16.3u l=16.3u
+XCTM4 tapm4 vssa cap_cmim w=16.3u l=16.3u
+XCTM3 tapm3 vssa cap_cmim w=16.3u l=16.3u
+XCTM2 tapm2 vssa cap_cmim w=16.3u l=16.3u
+XCTM1 tapm1 vssa cap_cmim w=16.3u l=16.3u
+XCT0 tap0 vssa cap_cmim w=16.3u l=16.3u
+XCT1 tap1 vssa cap_cmim w=16.3u l=16.3u
+XCT2 tap2 vssa cap_cmim w=16.3u l=16.3u
+XCT3 tap3 vssa cap_cmim w=16.3u l=16.3u
+XCT4 tap4 vssa cap_cmim w=16.3u l=16.3u
+XCT5 tap5 vssa cap_cmim w=16.3u l=16.3u
+XCT6 tap6 vssa cap_cmim w=16.3u l=16.3u
+XCT7 tap7 vssa cap_cmim w=16.3u l=16.3u
+XCX1 tap1 tapm1 cap_cmim w=9.3u l=9.3u $ 0.13 pF, two fifteenths of the 1 pF that the input caps put across w
 XCX2 tap2 tapm2 cap_cmim w=9.3u l=9.3u
 XCX3 tap3 tapm3 cap_cmim w=9.3u l=9.3u
 XCX4 tap4 tapm4 cap_cmim w=9.3u l=9.3u
 XCX5 tap5 tapm5 cap_cmim w=9.3u l=9.3u
 XCX6 tap6 tapm6 cap_cmim w=9.3u l=9.3u
 XCX7 tap7 tapm7 cap_cmim w=9.3u l=9.3u
-
-* lift the common mode of w in phi1
-* w leaves the summation at about 0.31 V; a 0.9 V step through these caps brings it to
-* the common mode of the taps before the strobe.
-XCEP wp lift cap_cmim w=8.7u l=8.7u $ 0.11 pF, set by the common mode of the taps at tt
-XCEN wn lift cap_cmim w=8.7u l=8.7u
-XPL lift phi1b vrefp vddd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10.68u pd=10.68u $ holds the lift caps through the kickback
-XNL lift phi1b vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ to ground otherwise
-XCL lift vssa cparasitic c=5f
+XCWM7 tapm7 vssa cparasitic c=5f
+XCWM6 tapm6 vssa cparasitic c=5f
+XCWM5 tapm5 vssa cparasitic c=5f
+XCWM4 tapm4 vssa cparasitic c=5f
+XCWM3 tapm3 vssa cparasitic c=5f
+XCWM2 tapm2 vssa cparasitic c=5f
+XCWM1 tapm1 vssa cparasitic c=5f
+XCW0 tap0 vssa cparasitic c=5f
+XCW1 tap1 vssa cparasitic c=5f
+XCW2 tap2 vssa cparasitic c=5f
+XCW3 tap3 vssa cparasitic c=5f
+XCW4 tap4 vssa cparasitic c=5f
+XCW5 tap5 vssa cparasitic c=5f
+XCW6 tap6 vssa cparasitic c=5f
+XCW7 tap7 vssa cparasitic c=5f
 
 * comparators
 XQ0 wp wn tapm7 tap7 strobeb t0 tb0 vddd vssa comparator

@@ -1,5 +1,5 @@
 * feedforward summation
-.subckt summer up un i1p i1n i2p i2n rp rn wp wn vrefp phi1 phi1b phi2 phi2b phi2e vdda vssa
+.subckt summer up un i1p i1n i2p i2n rp rn wp wn wreset vrefp vrefn phi1 phi1b phi2 phi2b phi2e vdda vssa
 
 * summing caps, weights 1 : 1 : 0.25 : 0.25
 * the positive inputs sum on wn and the negative ones on wp, because moving the bottom
@@ -38,20 +38,21 @@ XPTRN brn phi2b rn vdda sg13_lv_pmos w=24u l=0.13u ng=4 as=4.08p ad=4.08p ps=28.
 XMSU bup phi1 bun vssa sg13_lv_nmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=94.7u pd=94.7u $ about 1.2 kohm at ss_cold, 1.2 ns with 2 pF a side
 XPSU bup phi1b bun vdda sg13_lv_pmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=94.7u pd=94.7u $ equal to the NMOS
 
-* move the loop-filter plates to vrefp in phi1
-* These plates hold the common mode of w, so the flash's kickback lands on 3 pF a side
-* and not on the wiring alone. Reset at ground and lifted by 0.35 V through these caps,
-* w sits near 0.33 V, where the flash's PMOS pairs have overdrive at ss_cold.
-XPA1P b1p phi1b vrefp vdda sg13_lv_pmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=94.7u pd=94.7u $ about 50 ohm, so w's common mode sees the 2 pF within the kickback
-XPA1N b1n phi1b vrefp vdda sg13_lv_pmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=94.7u pd=94.7u $ as XPA1P
-XPA2P b2p phi1b vrefp vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ scaled with its cap
-XPA2N b2n phi1b vrefp vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ scaled with its cap
-XPARP brp phi1b vrefp vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ scaled with its cap
-XPARN brn phi1b vrefp vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ scaled with its cap
+* anchor the loop-filter plates in phi1
+* The anchors hold w's common mode on 3 pF a side against the kick of the flash, which
+* needs tens of ohms; a gate at vcm is over 1 kohm at ss_cold. The I1 plates go to vrefp
+* and the others to vrefn, so w's common mode rises by 0.1 V and each branch keeps its
+* differential weight.
+XPA1P b1p phi1b vrefp vdda sg13_lv_pmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=94.7u pd=94.7u $ about 50 ohm at ss_cold
+XPA1N b1n phi1b vrefp vdda sg13_lv_pmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=94.7u pd=94.7u
+XNA2P b2p phi1 vrefn vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ about 70 ohm at ss_cold
+XNA2N b2n phi1 vrefn vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u
+XNARP brp phi1 vrefn vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u
+XNARN brn phi1 vrefn vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u
 
-* reset the summing nodes to ground, opened early
-XMRP wp phi2e vssa vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=2.04p ad=2.04p ps=14.68u pd=14.68u $ under 1.5 ns with 5 pF at ss_cold, where 4 um left 1.3% behind
-XMRN wn phi2e vssa vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=2.04p ad=2.04p ps=14.68u pd=14.68u $ as XMRP
+* reset the summing nodes to the flash's reset level, opened early
+XMRP wp phi2e wreset vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=2.04p ad=2.04p ps=14.68u pd=14.68u $ under 0.2 kohm at 0.24 V, 1 ns with 5.4 pF
+XMRN wn phi2e wreset vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=2.04p ad=2.04p ps=14.68u pd=14.68u
 
 * wiring
 XCWP wp vssa cparasitic c=30f
