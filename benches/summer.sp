@@ -67,8 +67,8 @@ XCWP wp vssa cparasitic c=170f
 XCWN wn vssa cparasitic c=170f
 
 .control
-save wp wn i(vrefpsource) i(vrefnsource) i(vresetsource) i(ei1p) i(ei2p) i(erp)
-tran 1n 460n
+save wp wn i1sp i1p i2sp i2p rsp rp vrefpsource vrefp vrefnsource vrefn
+tran 1n 510n
 
 * w at the strobe time of each cycle
 let wdiff = v(wp) - v(wn)
@@ -91,17 +91,22 @@ let residue_c2 = (r2 - idle) / (w2 - idle)
 let residue_c3 = (rr - idle) / (wr - idle)
 print gain c1 c2 c3 residue_u residue_c1 residue_c2 residue_c3
 
-* charge drawn in the idle cycle, from 0.5 ns before phi1 to the next
-meas tran vrefp_charge integ i(vrefpsource) from=0 to=50n
-meas tran vrefn_charge integ i(vrefnsource) from=0 to=50n
-meas tran i1_phi2 integ i(ei1p) from=25.5n to=50.5n
-meas tran i2_phi2 integ i(ei2p) from=25.5n to=50.5n
-meas tran r_phi2 integ i(erp) from=25.5n to=50.5n
-let vrefp_pc = -1e12 * vrefp_charge
-let vrefn_pc = -1e12 * vrefn_charge
-let ota1_phi2_pc = -1e12 * i1_phi2
-let ota2_i2_phi2_pc = -1e12 * i2_phi2
-let ota2_r_phi2_pc = -1e12 * r_phi2
-print vrefp_pc vrefn_pc ota1_phi2_pc ota2_i2_phi2_pc ota2_r_phi2_pc
+* charge each reference delivers in an idle cycle, and each OTA output in its phi2
+let irefp = (v(vrefpsource) - v(vrefp)) / 10
+let irefn = (v(vrefnsource) - v(vrefn)) / 10
+let ii1 = (v(i1sp) - v(i1p)) / 100
+let ii2 = (v(i2sp) - v(i2p)) / 100
+let ir = (v(rsp) - v(rp)) / 100
+meas tran vrefp_charge integ irefp from=450.5n to=500.5n
+meas tran vrefn_charge integ irefn from=450.5n to=500.5n
+meas tran i1_charge integ ii1 from=475.5n to=500.5n
+meas tran i2_charge integ ii2 from=475.5n to=500.5n
+meas tran r_charge integ ir from=475.5n to=500.5n
+let vrefp_pc = 1e12 * vrefp_charge
+let vrefn_pc = 1e12 * vrefn_charge
+let ota1_pc = 1e12 * i1_charge
+let ota2_integrator_pc = 1e12 * i2_charge
+let ota2_resonator_pc = 1e12 * r_charge
+print vrefp_pc vrefn_pc ota1_pc ota2_integrator_pc ota2_resonator_pc
 .endc
 .end
