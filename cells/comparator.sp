@@ -5,9 +5,10 @@
 XMT tail strobeb vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10.68u pd=10.68u
 
 * signal and threshold pairs
-* Each gate's area is bounded by the kick on w, which has 3.3 pF a side to hold its
-* common mode against fifteen channels; the long channel keeps the current-factor
-* mismatch, set by the absolute length spread, under the threshold mismatch.
+* Fifteen of these gates load w, so their area sets the summation gain that the ladder
+* assumes and the common-mode kick at the strobe. At 10u/1u the gain fell by 3% and the
+* top threshold moved by 0.3 LSB. The long channel keeps the current-factor mismatch,
+* which follows the absolute length spread, under the threshold mismatch.
 XM1 dp inp tail vddd sg13_lv_pmos w=6u l=1u ng=2 as=1.53p ad=1.02p ps=9.36u pd=6.68u $ 6 um2, 0.9 mV threshold spread
 XM2 dn inn tail vddd sg13_lv_pmos w=6u l=1u ng=2 as=1.53p ad=1.02p ps=9.36u pd=6.68u
 XM3 dp refn tail vddd sg13_lv_pmos w=6u l=1u ng=2 as=1.53p ad=1.02p ps=9.36u pd=6.68u
@@ -15,7 +16,7 @@ XM4 dn refp tail vddd sg13_lv_pmos w=6u l=1u ng=2 as=1.53p ad=1.02p ps=9.36u pd=
 
 * regenerative latch
 * The PMOS half is strong against the pairs, so dp and dn stay below the tail while the
-* pairs integrate; a weaker one took over the decision and its own spread dominated.
+* pairs integrate. A weaker one took over the decision, and its own spread dominated.
 XM5 x y dp vddd sg13_lv_pmos w=16u l=0.25u ng=4 as=3.4p ad=2.72p ps=21.4u pd=17.36u $ 2u/0.5u gave 6.8 mV at w
 XM6 y x dn vddd sg13_lv_pmos w=16u l=0.25u ng=4 as=3.4p ad=2.72p ps=21.4u pd=17.36u
 XM7 x y vssa vssa sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 um2
@@ -30,7 +31,7 @@ XMR4 y strobeb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * hold the decision until the next one
 * x and y pass a threshold before they split, so a set device already conducts then and
 * its gate charge depends on the output it holds. Minimum set devices keep that memory
-* under 0.2 mV; at 1.5 um the comparator toggled within 2.5 mV of its threshold.
+* under 0.2 mV. At 1.5 um the comparator toggled within 2.5 mV of its threshold.
 XMK1 q qb vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak keeper
 XMK2 q qb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMK3 qb q vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak keeper

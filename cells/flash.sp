@@ -2,9 +2,9 @@
 .subckt flash wp wn wreset vrefp vrefn phi2e strobeb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddd vssa
 
 * threshold ladder
-* 40 units of 17.5 mV from vrefn; tap 0 is 8 units up, at 0.34 V, and adjacent taps are a
-* unit apart, which is 2 FS/15 at w for the summation gain of 0.375. Every unit is drawn
-* alike, so the taps keep their ratio over temperature.
+* The ladder has 40 units of 17.5 mV. Tap 0 is 8 units above vrefn, at 0.34 V, and
+* adjacent taps are a unit apart, so the threshold step is 2 FS/15 at w for a summation
+* gain of 0.375. Every unit is drawn alike to keep the ratio over temperature.
 XR1 ladderm7 vrefn vssa rppd w=2u l=2u b=0 m=1 $ about 0.3 kohm, 60 uA from the reference
 XR2 wreset ladderm7 vssa rppd w=2u l=2u b=0 m=1
 XR3 ladderm5 wreset vssa rppd w=2u l=2u b=0 m=1

@@ -40,7 +40,7 @@ XPSU bup phi1b bun vdda sg13_lv_pmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=94
 
 * anchor the loop-filter plates in phi1
 * The anchors hold w's common mode on 3 pF a side against the kick of the flash, which
-* needs tens of ohms; a gate at vcm is over 1 kohm at ss_cold. The I1 plates go to vrefp
+* takes tens of ohms. A gate at vcm is over 1 kohm at ss_cold. The I1 plates go to vrefp
 * and the others to vrefn, so w's common mode rises by 0.1 V and each branch keeps its
 * differential weight.
 XPA1P b1p phi1b vrefp vdda sg13_lv_pmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=94.7u pd=94.7u $ about 50 ohm at ss_cold
