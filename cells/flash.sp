@@ -45,6 +45,10 @@ XR37 ladder_37 ladder_36 vssa rppd w=2u l=2u b=0 m=1
 XR38 ladder_38 ladder_37 vssa rppd w=2u l=2u b=0 m=1
 XR39 ladder_39 ladder_38 vssa rppd w=2u l=2u b=0 m=1
 XR40 vrefp ladder_39 vssa rppd w=2u l=2u b=0 m=1
+
+* ladder wiring
+* Each node keeps its wiring load. A ladder of resistors alone stopped a run at
+* ss_cold with a timestep too small at the strobe edge.
 XCL1 ladderm7 vssa cparasitic c=2f
 XCL2 wreset vssa cparasitic c=2f
 XCL3 ladderm5 vssa cparasitic c=2f
