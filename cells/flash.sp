@@ -1,125 +1,171 @@
 * flash quantiser
-.subckt flash wp wn vrefp vrefn strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddd vssa
+.subckt flash wp wn wreset vrefp vrefn phi2e strobeb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddd vssa
 
 * threshold ladder
-* 28 units at each end and two units a step put adjacent taps FS/42 apart, which
-* is g FS/15 for the summer gain g = 0.357; both are ratios of like parts
-XR1 vrefp top1 vssa rppd w=1u l=1.5u b=0 m=1 $ about 450 ohm a unit, under 20 uA in all
-XR2 top1 top2 vssa rppd w=1u l=1.5u b=0 m=1
-XR3 top2 top3 vssa rppd w=1u l=1.5u b=0 m=1
-XR4 top3 top4 vssa rppd w=1u l=1.5u b=0 m=1
-XR5 top4 top5 vssa rppd w=1u l=1.5u b=0 m=1
-XR6 top5 top6 vssa rppd w=1u l=1.5u b=0 m=1
-XR7 top6 top7 vssa rppd w=1u l=1.5u b=0 m=1
-XR8 top7 top8 vssa rppd w=1u l=1.5u b=0 m=1
-XR9 top8 top9 vssa rppd w=1u l=1.5u b=0 m=1
-XR10 top9 top10 vssa rppd w=1u l=1.5u b=0 m=1
-XR11 top10 top11 vssa rppd w=1u l=1.5u b=0 m=1
-XR12 top11 top12 vssa rppd w=1u l=1.5u b=0 m=1
-XR13 top12 top13 vssa rppd w=1u l=1.5u b=0 m=1
-XR14 top13 top14 vssa rppd w=1u l=1.5u b=0 m=1
-XR15 top14 top15 vssa rppd w=1u l=1.5u b=0 m=1
-XR16 top15 top16 vssa rppd w=1u l=1.5u b=0 m=1
-XR17 top16 top17 vssa rppd w=1u l=1.5u b=0 m=1
-XR18 top17 top18 vssa rppd w=1u l=1.5u b=0 m=1
-XR19 top18 top19 vssa rppd w=1u l=1.5u b=0 m=1
-XR20 top19 top20 vssa rppd w=1u l=1.5u b=0 m=1
-XR21 top20 top21 vssa rppd w=1u l=1.5u b=0 m=1
-XR22 top21 top22 vssa rppd w=1u l=1.5u b=0 m=1
-XR23 top22 top23 vssa rppd w=1u l=1.5u b=0 m=1
-XR24 top23 top24 vssa rppd w=1u l=1.5u b=0 m=1
-XR25 top24 top25 vssa rppd w=1u l=1.5u b=0 m=1
-XR26 top25 top26 vssa rppd w=1u l=1.5u b=0 m=1
-XR27 top26 top27 vssa rppd w=1u l=1.5u b=0 m=1
-XR28 top27 tap7 vssa rppd w=1u l=1.5u b=0 m=1
-XR29 tap7 mid7 vssa rppd w=1u l=1.5u b=0 m=1
-XR30 mid7 tap6 vssa rppd w=1u l=1.5u b=0 m=1
-XR31 tap6 mid6 vssa rppd w=1u l=1.5u b=0 m=1
-XR32 mid6 tap5 vssa rppd w=1u l=1.5u b=0 m=1
-XR33 tap5 mid5 vssa rppd w=1u l=1.5u b=0 m=1
-XR34 mid5 tap4 vssa rppd w=1u l=1.5u b=0 m=1
-XR35 tap4 mid4 vssa rppd w=1u l=1.5u b=0 m=1
-XR36 mid4 tap3 vssa rppd w=1u l=1.5u b=0 m=1
-XR37 tap3 mid3 vssa rppd w=1u l=1.5u b=0 m=1
-XR38 mid3 tap2 vssa rppd w=1u l=1.5u b=0 m=1
-XR39 tap2 mid2 vssa rppd w=1u l=1.5u b=0 m=1
-XR40 mid2 tap1 vssa rppd w=1u l=1.5u b=0 m=1
-XR41 tap1 mid1 vssa rppd w=1u l=1.5u b=0 m=1
-XR42 mid1 tap0 vssa rppd w=1u l=1.5u b=0 m=1
-XR43 tap0 mid0 vssa rppd w=1u l=1.5u b=0 m=1
-XR44 mid0 tapm1 vssa rppd w=1u l=1.5u b=0 m=1
-XR45 tapm1 midm1 vssa rppd w=1u l=1.5u b=0 m=1
-XR46 midm1 tapm2 vssa rppd w=1u l=1.5u b=0 m=1
-XR47 tapm2 midm2 vssa rppd w=1u l=1.5u b=0 m=1
-XR48 midm2 tapm3 vssa rppd w=1u l=1.5u b=0 m=1
-XR49 tapm3 midm3 vssa rppd w=1u l=1.5u b=0 m=1
-XR50 midm3 tapm4 vssa rppd w=1u l=1.5u b=0 m=1
-XR51 tapm4 midm4 vssa rppd w=1u l=1.5u b=0 m=1
-XR52 midm4 tapm5 vssa rppd w=1u l=1.5u b=0 m=1
-XR53 tapm5 midm5 vssa rppd w=1u l=1.5u b=0 m=1
-XR54 midm5 tapm6 vssa rppd w=1u l=1.5u b=0 m=1
-XR55 tapm6 midm6 vssa rppd w=1u l=1.5u b=0 m=1
-XR56 midm6 tapm7 vssa rppd w=1u l=1.5u b=0 m=1
-XR57 tapm7 bottom1 vssa rppd w=1u l=1.5u b=0 m=1
-XR58 bottom1 bottom2 vssa rppd w=1u l=1.5u b=0 m=1
-XR59 bottom2 bottom3 vssa rppd w=1u l=1.5u b=0 m=1
-XR60 bottom3 bottom4 vssa rppd w=1u l=1.5u b=0 m=1
-XR61 bottom4 bottom5 vssa rppd w=1u l=1.5u b=0 m=1
-XR62 bottom5 bottom6 vssa rppd w=1u l=1.5u b=0 m=1
-XR63 bottom6 bottom7 vssa rppd w=1u l=1.5u b=0 m=1
-XR64 bottom7 bottom8 vssa rppd w=1u l=1.5u b=0 m=1
-XR65 bottom8 bottom9 vssa rppd w=1u l=1.5u b=0 m=1
-XR66 bottom9 bottom10 vssa rppd w=1u l=1.5u b=0 m=1
-XR67 bottom10 bottom11 vssa rppd w=1u l=1.5u b=0 m=1
-XR68 bottom11 bottom12 vssa rppd w=1u l=1.5u b=0 m=1
-XR69 bottom12 bottom13 vssa rppd w=1u l=1.5u b=0 m=1
-XR70 bottom13 bottom14 vssa rppd w=1u l=1.5u b=0 m=1
-XR71 bottom14 bottom15 vssa rppd w=1u l=1.5u b=0 m=1
-XR72 bottom15 bottom16 vssa rppd w=1u l=1.5u b=0 m=1
-XR73 bottom16 bottom17 vssa rppd w=1u l=1.5u b=0 m=1
-XR74 bottom17 bottom18 vssa rppd w=1u l=1.5u b=0 m=1
-XR75 bottom18 bottom19 vssa rppd w=1u l=1.5u b=0 m=1
-XR76 bottom19 bottom20 vssa rppd w=1u l=1.5u b=0 m=1
-XR77 bottom20 bottom21 vssa rppd w=1u l=1.5u b=0 m=1
-XR78 bottom21 bottom22 vssa rppd w=1u l=1.5u b=0 m=1
-XR79 bottom22 bottom23 vssa rppd w=1u l=1.5u b=0 m=1
-XR80 bottom23 bottom24 vssa rppd w=1u l=1.5u b=0 m=1
-XR81 bottom24 bottom25 vssa rppd w=1u l=1.5u b=0 m=1
-XR82 bottom25 bottom26 vssa rppd w=1u l=1.5u b=0 m=1
-XR83 bottom26 bottom27 vssa rppd w=1u l=1.5u b=0 m=1
-XR84 bottom27 vrefn vssa rppd w=1u l=1.5u b=0 m=1
+* The ladder has 40 units of 17.5 mV. Tap 0 is 8 units above vrefn, at 0.34 V, and
+* adjacent taps are a unit apart, so the threshold step is 2 FS/15 at w for a summation
+* gain of 0.375. Every unit is drawn alike to keep the ratio over temperature.
+XR1 ladderm7 vrefn vssa rppd w=2u l=2u b=0 m=1 $ about 0.3 kohm, 60 uA from the reference
+XR2 wreset ladderm7 vssa rppd w=2u l=2u b=0 m=1
+XR3 ladderm5 wreset vssa rppd w=2u l=2u b=0 m=1
+XR4 ladderm4 ladderm5 vssa rppd w=2u l=2u b=0 m=1
+XR5 ladderm3 ladderm4 vssa rppd w=2u l=2u b=0 m=1
+XR6 ladderm2 ladderm3 vssa rppd w=2u l=2u b=0 m=1
+XR7 ladderm1 ladderm2 vssa rppd w=2u l=2u b=0 m=1
+XR8 ladder0 ladderm1 vssa rppd w=2u l=2u b=0 m=1
+XR9 ladder1 ladder0 vssa rppd w=2u l=2u b=0 m=1
+XR10 ladder2 ladder1 vssa rppd w=2u l=2u b=0 m=1
+XR11 ladder3 ladder2 vssa rppd w=2u l=2u b=0 m=1
+XR12 ladder4 ladder3 vssa rppd w=2u l=2u b=0 m=1
+XR13 ladder5 ladder4 vssa rppd w=2u l=2u b=0 m=1
+XR14 ladder6 ladder5 vssa rppd w=2u l=2u b=0 m=1
+XR15 ladder7 ladder6 vssa rppd w=2u l=2u b=0 m=1
+XR16 ladder_16 ladder7 vssa rppd w=2u l=2u b=0 m=1
+XR17 ladder_17 ladder_16 vssa rppd w=2u l=2u b=0 m=1
+XR18 ladder_18 ladder_17 vssa rppd w=2u l=2u b=0 m=1
+XR19 ladder_19 ladder_18 vssa rppd w=2u l=2u b=0 m=1
+XR20 ladder_20 ladder_19 vssa rppd w=2u l=2u b=0 m=1
+XR21 ladder_21 ladder_20 vssa rppd w=2u l=2u b=0 m=1
+XR22 ladder_22 ladder_21 vssa rppd w=2u l=2u b=0 m=1
+XR23 ladder_23 ladder_22 vssa rppd w=2u l=2u b=0 m=1
+XR24 ladder_24 ladder_23 vssa rppd w=2u l=2u b=0 m=1
+XR25 ladder_25 ladder_24 vssa rppd w=2u l=2u b=0 m=1
+XR26 ladder_26 ladder_25 vssa rppd w=2u l=2u b=0 m=1
+XR27 ladder_27 ladder_26 vssa rppd w=2u l=2u b=0 m=1
+XR28 ladder_28 ladder_27 vssa rppd w=2u l=2u b=0 m=1
+XR29 ladder_29 ladder_28 vssa rppd w=2u l=2u b=0 m=1
+XR30 ladder_30 ladder_29 vssa rppd w=2u l=2u b=0 m=1
+XR31 ladder_31 ladder_30 vssa rppd w=2u l=2u b=0 m=1
+XR32 ladder_32 ladder_31 vssa rppd w=2u l=2u b=0 m=1
+XR33 ladder_33 ladder_32 vssa rppd w=2u l=2u b=0 m=1
+XR34 ladder_34 ladder_33 vssa rppd w=2u l=2u b=0 m=1
+XR35 ladder_35 ladder_34 vssa rppd w=2u l=2u b=0 m=1
+XR36 ladder_36 ladder_35 vssa rppd w=2u l=2u b=0 m=1
+XR37 ladder_37 ladder_36 vssa rppd w=2u l=2u b=0 m=1
+XR38 ladder_38 ladder_37 vssa rppd w=2u l=2u b=0 m=1
+XR39 ladder_39 ladder_38 vssa rppd w=2u l=2u b=0 m=1
+XR40 vrefp ladder_39 vssa rppd w=2u l=2u b=0 m=1
 
-* hold the taps against kickback
-XCT14 tap7 vssa cap_cmim w=18.25u l=18.25u $ 0.5 pF against the kickback of two gates
-XCT13 tap6 vssa cap_cmim w=18.25u l=18.25u
-XCT12 tap5 vssa cap_cmim w=18.25u l=18.25u
-XCT11 tap4 vssa cap_cmim w=18.25u l=18.25u
-XCT10 tap3 vssa cap_cmim w=18.25u l=18.25u
-XCT9 tap2 vssa cap_cmim w=18.25u l=18.25u
-XCT8 tap1 vssa cap_cmim w=18.25u l=18.25u
-XCT7 tap0 vssa cap_cmim w=18.25u l=18.25u
-XCT6 tapm1 vssa cap_cmim w=18.25u l=18.25u
-XCT5 tapm2 vssa cap_cmim w=18.25u l=18.25u
-XCT4 tapm3 vssa cap_cmim w=18.25u l=18.25u
-XCT3 tapm4 vssa cap_cmim w=18.25u l=18.25u
-XCT2 tapm5 vssa cap_cmim w=18.25u l=18.25u
-XCT1 tapm6 vssa cap_cmim w=18.25u l=18.25u
-XCT0 tapm7 vssa cap_cmim w=18.25u l=18.25u
+* ladder wiring
+* Each node keeps its wiring load. A ladder of resistors alone stopped a run at
+* ss_cold with a timestep too small at the strobe edge.
+XCL1 ladderm7 vssa cparasitic c=2f
+XCL2 wreset vssa cparasitic c=2f
+XCL3 ladderm5 vssa cparasitic c=2f
+XCL4 ladderm4 vssa cparasitic c=2f
+XCL5 ladderm3 vssa cparasitic c=2f
+XCL6 ladderm2 vssa cparasitic c=2f
+XCL7 ladderm1 vssa cparasitic c=2f
+XCL8 ladder0 vssa cparasitic c=2f
+XCL9 ladder1 vssa cparasitic c=2f
+XCL10 ladder2 vssa cparasitic c=2f
+XCL11 ladder3 vssa cparasitic c=2f
+XCL12 ladder4 vssa cparasitic c=2f
+XCL13 ladder5 vssa cparasitic c=2f
+XCL14 ladder6 vssa cparasitic c=2f
+XCL15 ladder7 vssa cparasitic c=2f
+XCL16 ladder_16 vssa cparasitic c=2f
+XCL17 ladder_17 vssa cparasitic c=2f
+XCL18 ladder_18 vssa cparasitic c=2f
+XCL19 ladder_19 vssa cparasitic c=2f
+XCL20 ladder_20 vssa cparasitic c=2f
+XCL21 ladder_21 vssa cparasitic c=2f
+XCL22 ladder_22 vssa cparasitic c=2f
+XCL23 ladder_23 vssa cparasitic c=2f
+XCL24 ladder_24 vssa cparasitic c=2f
+XCL25 ladder_25 vssa cparasitic c=2f
+XCL26 ladder_26 vssa cparasitic c=2f
+XCL27 ladder_27 vssa cparasitic c=2f
+XCL28 ladder_28 vssa cparasitic c=2f
+XCL29 ladder_29 vssa cparasitic c=2f
+XCL30 ladder_30 vssa cparasitic c=2f
+XCL31 ladder_31 vssa cparasitic c=2f
+XCL32 ladder_32 vssa cparasitic c=2f
+XCL33 ladder_33 vssa cparasitic c=2f
+XCL34 ladder_34 vssa cparasitic c=2f
+XCL35 ladder_35 vssa cparasitic c=2f
+XCL36 ladder_36 vssa cparasitic c=2f
+XCL37 ladder_37 vssa cparasitic c=2f
+XCL38 ladder_38 vssa cparasitic c=2f
+XCL39 ladder_39 vssa cparasitic c=2f
 
-* comparators, threshold (2k - 16)/15 FS at w
-XQ0 wp wn tapm7 tap7 strobe t0 tb0 vddd vssa comparator
-XQ1 wp wn tapm6 tap6 strobe t1 tb1 vddd vssa comparator
-XQ2 wp wn tapm5 tap5 strobe t2 tb2 vddd vssa comparator
-XQ3 wp wn tapm4 tap4 strobe t3 tb3 vddd vssa comparator
-XQ4 wp wn tapm3 tap3 strobe t4 tb4 vddd vssa comparator
-XQ5 wp wn tapm2 tap2 strobe t5 tb5 vddd vssa comparator
-XQ6 wp wn tapm1 tap1 strobe t6 tb6 vddd vssa comparator
-XQ7 wp wn tap0 tap0 strobe t7 tb7 vddd vssa comparator
-XQ8 wp wn tap1 tapm1 strobe t8 tb8 vddd vssa comparator
-XQ9 wp wn tap2 tapm2 strobe t9 tb9 vddd vssa comparator
-XQ10 wp wn tap3 tapm3 strobe t10 tb10 vddd vssa comparator
-XQ11 wp wn tap4 tapm4 strobe t11 tb11 vddd vssa comparator
-XQ12 wp wn tap5 tapm5 strobe t12 tb12 vddd vssa comparator
-XQ13 wp wn tap6 tapm6 strobe t13 tb13 vddd vssa comparator
-XQ14 wp wn tap7 tapm7 strobe t14 tb14 vddd vssa comparator
+* reset level of w
+* w is reset 6 units under tap 0, and the loop-filter plates lift it by that much in
+* phi1, so w meets the taps at their common mode.
+XCRESET wreset vssa cap_cmim w=36.5u l=36.5u $ 2 pF, holds the level while w returns to it
+
+* sample the taps with w
+XMSM7 tapm7 phi2e ladderm7 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 kohm with the ladder at ss_cold, 3.6 ns into the tap
+XMSM6 tapm6 phi2e wreset vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSM5 tapm5 phi2e ladderm5 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSM4 tapm4 phi2e ladderm4 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSM3 tapm3 phi2e ladderm3 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSM2 tapm2 phi2e ladderm2 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSM1 tapm1 phi2e ladderm1 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS0 tap0 phi2e ladder0 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS1 tap1 phi2e ladder1 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS2 tap2 phi2e ladder2 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS3 tap3 phi2e ladder3 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS4 tap4 phi2e ladder4 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS5 tap5 phi2e ladder5 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS6 tap6 phi2e ladder6 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS7 tap7 phi2e ladder7 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* tap caps
+* A tap carries two gates and w fifteen. Each gate gets the same share of capacitance on
+* both, to ground and across its pair, so the kick of the pairs moves taps and w alike.
+XCTM7 tapm7 vssa cap_cmim w=16.3u l=16.3u $ 0.4 pF, two fifteenths of the 3 pF anchored on w
+XCTM6 tapm6 vssa cap_cmim w=16.3u l=16.3u
+XCTM5 tapm5 vssa cap_cmim w=16.3u l=16.3u
+XCTM4 tapm4 vssa cap_cmim w=16.3u l=16.3u
+XCTM3 tapm3 vssa cap_cmim w=16.3u l=16.3u
+XCTM2 tapm2 vssa cap_cmim w=16.3u l=16.3u
+XCTM1 tapm1 vssa cap_cmim w=16.3u l=16.3u
+XCT0 tap0 vssa cap_cmim w=16.3u l=16.3u
+XCT1 tap1 vssa cap_cmim w=16.3u l=16.3u
+XCT2 tap2 vssa cap_cmim w=16.3u l=16.3u
+XCT3 tap3 vssa cap_cmim w=16.3u l=16.3u
+XCT4 tap4 vssa cap_cmim w=16.3u l=16.3u
+XCT5 tap5 vssa cap_cmim w=16.3u l=16.3u
+XCT6 tap6 vssa cap_cmim w=16.3u l=16.3u
+XCT7 tap7 vssa cap_cmim w=16.3u l=16.3u
+XCX1 tap1 tapm1 cap_cmim w=9.3u l=9.3u $ 0.13 pF, two fifteenths of the 1 pF that the input caps put across w
+XCX2 tap2 tapm2 cap_cmim w=9.3u l=9.3u
+XCX3 tap3 tapm3 cap_cmim w=9.3u l=9.3u
+XCX4 tap4 tapm4 cap_cmim w=9.3u l=9.3u
+XCX5 tap5 tapm5 cap_cmim w=9.3u l=9.3u
+XCX6 tap6 tapm6 cap_cmim w=9.3u l=9.3u
+XCX7 tap7 tapm7 cap_cmim w=9.3u l=9.3u
+XCWM7 tapm7 vssa cparasitic c=5f
+XCWM6 tapm6 vssa cparasitic c=5f
+XCWM5 tapm5 vssa cparasitic c=5f
+XCWM4 tapm4 vssa cparasitic c=5f
+XCWM3 tapm3 vssa cparasitic c=5f
+XCWM2 tapm2 vssa cparasitic c=5f
+XCWM1 tapm1 vssa cparasitic c=5f
+XCW0 tap0 vssa cparasitic c=5f
+XCW1 tap1 vssa cparasitic c=5f
+XCW2 tap2 vssa cparasitic c=5f
+XCW3 tap3 vssa cparasitic c=5f
+XCW4 tap4 vssa cparasitic c=5f
+XCW5 tap5 vssa cparasitic c=5f
+XCW6 tap6 vssa cparasitic c=5f
+XCW7 tap7 vssa cparasitic c=5f
+
+* comparators
+XQ0 wp wn tapm7 tap7 strobeb t0 tb0 vddd vssa comparator
+XQ1 wp wn tapm6 tap6 strobeb t1 tb1 vddd vssa comparator
+XQ2 wp wn tapm5 tap5 strobeb t2 tb2 vddd vssa comparator
+XQ3 wp wn tapm4 tap4 strobeb t3 tb3 vddd vssa comparator
+XQ4 wp wn tapm3 tap3 strobeb t4 tb4 vddd vssa comparator
+XQ5 wp wn tapm2 tap2 strobeb t5 tb5 vddd vssa comparator
+XQ6 wp wn tapm1 tap1 strobeb t6 tb6 vddd vssa comparator
+XQ7 wp wn tap0 tap0 strobeb t7 tb7 vddd vssa comparator
+XQ8 wp wn tap1 tapm1 strobeb t8 tb8 vddd vssa comparator
+XQ9 wp wn tap2 tapm2 strobeb t9 tb9 vddd vssa comparator
+XQ10 wp wn tap3 tapm3 strobeb t10 tb10 vddd vssa comparator
+XQ11 wp wn tap4 tapm4 strobeb t11 tb11 vddd vssa comparator
+XQ12 wp wn tap5 tapm5 strobeb t12 tb12 vddd vssa comparator
+XQ13 wp wn tap6 tapm6 strobeb t13 tb13 vddd vssa comparator
+XQ14 wp wn tap7 tapm7 strobeb t14 tb14 vddd vssa comparator
 .ends
