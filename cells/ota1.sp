@@ -2,73 +2,71 @@
 .subckt ota1 inp inn outp outn vcm phi1 phi1b phi2 phi2b ib vdda vssa
 
 * bias mirrors
-XMD ib ib vdda vdda sg13_lv_pmos w=6u l=0.4u ng=4 as=2.04p ad=2.04p ps=14.7u pd=14.7u $ 20 uA in fast mode
-XMT tail ib vdda vdda sg13_lv_pmos w=30u l=0.4u ng=20 as=10.2p ad=10.2p ps=73.6u pd=73.6u $ five times the diode
-XMBN vbn ib vdda vdda sg13_lv_pmos w=3u l=0.4u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ half the diode current
-XMBC vcn ib vdda vdda sg13_lv_pmos w=3u l=0.4u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ half the diode current
-XMN rb vbn vssa vssa sg13_lv_nmos w=3.33u l=1u ng=1 as=1.13p ad=1.13p ps=7.34u pd=7.34u $ replica of the load density
-XMNC vbn vcn rb vssa sg13_lv_nmos w=3.2u l=0.5u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u $ holds the replica at the load drain voltage
-XMC vcn vcn rc vssa sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ eight times the cascode density
-XRC rc vssa vssa rppd w=1u l=19u b=0 m=1 $ low enough that the cascodes stay saturated at ff_hot
+XMD ib ib vdda vdda sg13_lv_pmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ takes one bias unit
+XMT tail ib vdda vdda sg13_lv_pmos w=28.8u l=0.5u ng=18 as=9.792p ad=9.792p ps=69.84u pd=69.84u $ 18 units
+XMBN vbn ib vdda vdda sg13_lv_pmos w=3.2u l=0.5u ng=2 as=1.088p ad=1.088p ps=7.76u pd=7.76u $ two units for the replica
+XMBC vcn ib vdda vdda sg13_lv_pmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ one unit
+XMBD vcd ib vdda vdda sg13_lv_pmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ one unit
+XMN rb vbn vssa vssa sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u $ replica of the loads
+XMNC vbn vcn rb vssa sg13_lv_nmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ holds the replica at the loads' drain voltage
+XMC vcn vcn rc vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ dense, so the loads keep some margin above vdsat
+XRC rc vssa vssa rppd w=1u l=60u b=0 m=1 $ adds a drop that scales with the bias current
+XMCD vcd vcd rd vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gate of the second-stage cascodes
+XRD rd vssa vssa rppd w=1u l=60u b=0 m=1 $ as XRC
 
 * input pair
-XM1 a1 inp tail tail sg13_lv_pmos w=40u l=0.3u ng=8 as=13.6p ad=13.6p ps=85.4u pd=85.4u $ gm for the target bandwidth
-XM2 a2 inn tail tail sg13_lv_pmos w=40u l=0.3u ng=8 as=13.6p ad=13.6p ps=85.4u pd=85.4u $ gm for the target bandwidth
+XM1 x1 inp tail tail sg13_lv_pmos w=80u l=0.8u ng=10 as=27.2p ad=27.2p ps=166.8u pd=166.8u $ gm for the bandwidth, long for first-stage gain
+XM2 x2 inn tail tail sg13_lv_pmos w=80u l=0.8u ng=10 as=27.2p ad=27.2p ps=166.8u pd=166.8u $ gm for the bandwidth, long for first-stage gain
 
-* cascodes
-XM3 x1 vssa a1 vdda sg13_lv_pmos w=28u l=0.3u ng=8 as=9.52p ad=9.52p ps=61.4u pd=61.4u $ low density, vsg between the pair and the second-stage gate
-XM4 x2 vssa a2 vdda sg13_lv_pmos w=28u l=0.3u ng=8 as=9.52p ad=9.52p ps=61.4u pd=61.4u $ low density, vsg between the pair and the second-stage gate
-XM5 x1 vcn b1 vssa sg13_lv_nmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u $ low vdsat, gain of the first stage
-XM6 x2 vcn b2 vssa sg13_lv_nmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u $ low vdsat, gain of the first stage
+* cascoded loads
+XM5 x1 vcn b1 vssa sg13_lv_nmos w=48u l=0.3u ng=4 as=16.32p ad=16.32p ps=98.72u pd=98.72u $ low vdsat, x1 sits only one vgs above ground
+XM6 x2 vcn b2 vssa sg13_lv_nmos w=48u l=0.3u ng=4 as=16.32p ad=16.32p ps=98.72u pd=98.72u $ low vdsat, x1 sits only one vgs above ground
+XM7 b1 vbn vssa vssa sg13_lv_nmos w=96u l=1u ng=12 as=32.64p ad=32.64p ps=200.16u pd=200.16u $ six times the replica: the pair's share and the correction
+XM8 b2 vbn vssa vssa sg13_lv_nmos w=96u l=1u ng=12 as=32.64p ad=32.64p ps=200.16u pd=200.16u $ six times the replica: the pair's share and the correction
 
-* loads
-XM7 b1 vbn vssa vssa sg13_lv_nmos w=20u l=1u ng=6 as=6.8p ad=6.8p ps=44.1u pd=44.1u $ fingers as wide as the vbn replica
-XM8 b2 vbn vssa vssa sg13_lv_nmos w=20u l=1u ng=6 as=6.8p ad=6.8p ps=44.1u pd=44.1u $ fingers as wide as the vbn replica
+* common-mode correction into the first-stage outputs
+* The share is injected at x1 and x2 rather than at the cascode sources, so that the
+* loop can still lift the first stage when the input pair is cut off.
+XMS pd cmfb vssa vssa sg13_lv_nmos w=24u l=1u ng=3 as=8.16p ad=8.16p ps=50.04u pd=50.04u $ 1.5 replicas, the correction at rest covers the mirror spread
+XMR pd pd vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ short, keeps the mirror pole high
+XMI1 x1 pd vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of XMR
+XMI2 x2 pd vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of XMR
 
-* common-mode correction, a rising sense node lifts x1 and x2
-XMS ps cmfb vssa vssa sg13_lv_nmos w=3.33u l=1u ng=1 as=1.13p ad=1.13p ps=7.34u pd=7.34u $ vbn density, so the share matches at rest
-XMSC pd vcn ps vssa sg13_lv_nmos w=3.2u l=0.5u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u $ same drain voltage as the loads
-XMR pd pd vdda vdda sg13_lv_pmos w=3u l=0.4u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ mirror of the share
-XMI1 b1 pd vdda vdda sg13_lv_pmos w=3u l=0.4u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ share into the cascode source
-XMI2 b2 pd vdda vdda sg13_lv_pmos w=3u l=0.4u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ share into the cascode source
-
-* second stage
-XM9 outp x1 vssa vssa sg13_lv_nmos w=48u l=0.3u ng=24 as=16.3p ad=16.3p ps=112u pd=112u $ gm2 places the second pole
-XM10 outn x2 vssa vssa sg13_lv_nmos w=48u l=0.3u ng=24 as=16.3p ad=16.3p ps=112u pd=112u $ gm2 places the second pole
-XM11 outp ib vdda vdda sg13_lv_pmos w=90u l=0.4u ng=60 as=30.6p ad=30.6p ps=221u pd=221u $ 15 times the diode
-XM12 outn ib vdda vdda sg13_lv_pmos w=90u l=0.4u ng=60 as=30.6p ad=30.6p ps=221u pd=221u $ 15 times the diode
+* cascoded second stage
+XM9 y1 x1 vssa vssa sg13_lv_nmos w=40u l=0.3u ng=10 as=13.6p ad=13.6p ps=86.8u pd=86.8u $ short, so x1 carries little gate capacitance
+XM10 y2 x2 vssa vssa sg13_lv_nmos w=40u l=0.3u ng=10 as=13.6p ad=13.6p ps=86.8u pd=86.8u $ short, so x1 carries little gate capacitance
+XM9C outp vcd y1 vssa sg13_lv_nmos w=128u l=0.3u ng=8 as=43.52p ad=43.52p ps=261.44u pd=261.44u $ gain of the second stage
+XM10C outn vcd y2 vssa sg13_lv_nmos w=128u l=0.3u ng=8 as=43.52p ad=43.52p ps=261.44u pd=261.44u $ gain of the second stage
+XM11 outp ib vdda vdda sg13_lv_pmos w=96u l=0.5u ng=60 as=32.64p ad=32.64p ps=232.8u pd=232.8u $ 60 units, slews the summation load
+XM12 outn ib vdda vdda sg13_lv_pmos w=96u l=0.5u ng=60 as=32.64p ad=32.64p ps=232.8u pd=232.8u $ 60 units, slews the summation load
 
 * miller compensation
-XRZ1 x1 z1 vssa rppd w=1u l=1.9u b=0 m=1 $ zero moved into the left half plane
-XRZ2 x2 z2 vssa rppd w=1u l=1.9u b=0 m=1 $ zero moved into the left half plane
-XCM1 z1 outp cap_cmim w=13.7u l=13.7u $ sets the unity-gain frequency
-XCM2 z2 outn cap_cmim w=13.7u l=13.7u $ sets the unity-gain frequency
+XRZ1 x1 z1 vssa rppd w=1u l=11u b=0 m=1 $ zero moved into the left half plane
+XRZ2 x2 z2 vssa rppd w=1u l=11u b=0 m=1 $ zero moved into the left half plane
+XCM1 z1 outp cap_cmim w=12u l=12u $ sets the unity-gain frequency
+XCM2 z2 outn cap_cmim w=12u l=12u $ sets the unity-gain frequency
 
 * switched-capacitor common-mode sense
 XCS1 outp cmfb cap_cmim w=8.1u l=8.1u $ well above the gate load
 XCS2 outn cmfb cap_cmim w=8.1u l=8.1u $ well above the gate load
-XCR1 r1 s1 cap_cmim w=5.8u l=5.8u $ half the sense cap, refreshed each cycle
-XCR2 r2 s2 cap_cmim w=5.8u l=5.8u $ half the sense cap, refreshed each cycle
+XCR1 r1 s cap_cmim w=5.8u l=5.8u $ half the sense cap, refreshed each cycle
+XCR2 r2 s cap_cmim w=5.8u l=5.8u $ half the sense cap, refreshed each cycle
 
 * refresh from vcm and vbn in phi2
+* Both refresh caps share their lower plate, which is at vbn or cmfb, low enough for
+* a single NMOS switch.
 XSN1 r1 phi2 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
-XSP1 r1 phi2b vcm vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
+XSP1 r1 phi2b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge injection
 XSN2 r2 phi2 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
-XSP2 r2 phi2b vcm vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
-XSN3 s1 phi2 vbn vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
-XSP3 s1 phi2b vbn vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
-XSN4 s2 phi2 vbn vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
-XSP4 s2 phi2b vbn vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
+XSP2 r2 phi2b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge injection
+XSN3 s phi2 vbn vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
 
 * share with the sense caps in phi1
 XSN5 r1 phi1 outp vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
-XSP5 r1 phi1b outp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
+XSP5 r1 phi1b outp vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge injection
 XSN6 r2 phi1 outn vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
-XSP6 r2 phi1b outn vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
-XSN7 s1 phi1 cmfb vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
-XSP7 s1 phi1b cmfb vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
-XSN8 s2 phi1 cmfb vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
-XSP8 s2 phi1b cmfb vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
+XSP6 r2 phi1b outn vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge injection
+XSN7 s phi1 cmfb vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small charge injection
 
 * wire loads
 XCW1 x1 vssa cparasitic c=5f
@@ -76,4 +74,6 @@ XCW2 x2 vssa cparasitic c=5f
 XCW3 outp vssa cparasitic c=10f
 XCW4 outn vssa cparasitic c=10f
 XCW5 cmfb vssa cparasitic c=3f
+XCW6 vcn vssa cparasitic c=5f
+XCW7 vcd vssa cparasitic c=5f
 .ends
