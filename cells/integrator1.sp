@@ -1,5 +1,5 @@
 * first integrator
-.subckt integrator1 inp inn outp outn sump sumn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb ib vdda vssa
+.subckt integrator1 inp inn outp outn sump sumn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi2e ib vdda vssa
 
 * input sampling
 XBP inp bp phi1 phi1b vdda vssa bootstrap
@@ -10,10 +10,11 @@ XTVP tp phi1e vcmi vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=21.4u
 XTVN tn phi1e vcmi vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=21.4u pd=21.4u $ settles with the bootstrap in phi1
 
 * charge transfer
+* The bottom plates meet near vcm, where a transmission gate is tens of kilohms at ss_cold,
+* so the short is bootstrapped. The DAC holds the summing nodes' common mode.
 XTSP tp phi2e sump vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=42.7u pd=42.7u $ pole well above the loop bandwidth
 XTSN tn phi2e sumn vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=42.7u pd=42.7u $ pole well above the loop bandwidth
-XBSN bp phi2 bn vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=21.4u pd=21.4u $ bottom plates shorted
-XBSP bp phi2b bn vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=42.7u pd=42.7u $ bottom plates shorted
+XBS bp bn phi2 phi2b vdda vssa bootstrap
 
 * integrating caps
 XCIP sump outp cap_cmim w=33.6u l=33.6u $ a1 = 1
