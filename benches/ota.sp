@@ -11,19 +11,33 @@ VMODE osr32 0 {osr32*vddd}
 VCM vcmsrc 0 0.55
 RCM vcmsrc vcm 10
 XCCM vcm 0 cap_cmim w=80u l=80u
+VRN vrnsrc 0 0.2
+RRN vrnsrc vrefn 10
+XCRN vrefn 0 cap_cmim w=80u l=80u
 
 * bias
-XB osr32 ib1 ib2 ib3 vcmi vdda vddd 0 bias
+XB osr32 ib1 ib2 ib3 vcm vcmi vdda vddd 0 bias
 
-* phases held in phi2
-VP1 phi1 0 0
-VP1B phi1b 0 {vddd}
-VP1E phi1e 0 0
-VP1EB phi1eb 0 {vddd}
-VP2 phi2 0 {vddd}
-VP2B phi2b 0 0
-VP2E phi2e 0 {vddd}
-VP2EB phi2eb 0 0
+* phases: from phi2 through four clock cycles with the clock generator's typical timing,
+* then phi2 held. The DC values hold phi2 for the operating point and the AC runs.
+VP1 p1s 0 dc 0 pwl(0n 0 2.14n 0 2.44n {vddd} 26.1n {vddd} 26.4n 0 52.14n 0 52.44n {vddd} 76.1n {vddd}
++ 76.4n 0 102.14n 0 102.44n {vddd} 126.1n {vddd} 126.4n 0 152.14n 0 152.44n {vddd} 176.1n {vddd} 176.4n 0)
+VP1B p1bs 0 dc {vddd} pwl(0n {vddd} 2.14n {vddd} 2.44n 0 26.1n 0 26.4n {vddd} 52.14n {vddd} 52.44n 0 76.1n 0
++ 76.4n {vddd} 102.14n {vddd} 102.44n 0 126.1n 0 126.4n {vddd} 152.14n {vddd} 152.44n 0 176.1n 0 176.4n {vddd})
+VP1E p1es 0 dc 0 pwl(0n 0 2.06n 0 2.36n {vddd} 25.53n {vddd} 25.83n 0 52.06n 0 52.36n {vddd} 75.53n {vddd}
++ 75.83n 0 102.06n 0 102.36n {vddd} 125.53n {vddd} 125.83n 0 152.06n 0 152.36n {vddd} 175.53n {vddd} 175.83n 0)
+VP2 p2s 0 dc {vddd} pwl(0n {vddd} 1.15n {vddd} 1.45n 0 27.09n 0 27.39n {vddd} 51.15n {vddd} 51.45n 0 77.09n 0
++ 77.39n {vddd} 101.15n {vddd} 101.45n 0 127.09n 0 127.39n {vddd} 151.15n {vddd} 151.45n 0 177.09n 0 177.39n {vddd})
+VP2B p2bs 0 dc 0 pwl(0n 0 1.15n 0 1.45n {vddd} 27.09n {vddd} 27.39n 0 51.15n 0 51.45n {vddd} 77.09n {vddd}
++ 77.39n 0 101.15n 0 101.45n {vddd} 127.09n {vddd} 127.39n 0 151.15n 0 151.45n {vddd} 177.09n {vddd} 177.39n 0)
+VP2E p2es 0 dc {vddd} pwl(0n {vddd} 0.58n {vddd} 0.88n 0 27n 0 27.3n {vddd} 50.58n {vddd} 50.88n 0 77n 0
++ 77.3n {vddd} 100.58n {vddd} 100.88n 0 127n 0 127.3n {vddd} 150.58n {vddd} 150.88n 0 177n 0 177.3n {vddd})
+RP1 p1s phi1 20
+RP1B p1bs phi1b 20
+RP1E p1es phi1e 20
+RP2 p2s phi2 20
+RP2B p2bs phi2b 20
+RP2E p2es phi2e 20
 
 * input at its common mode through the source resistance
 VIN insrc 0 0.55
@@ -31,48 +45,117 @@ RINP insrc up 1k
 RINN insrc un 1k
 
 * integrators
-XI1 up un i1p i1n s1p s1n vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb ib1 vdda 0 integrator1
-XI2 i1p i1n i2p i2n vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb ib2 vdda 0 integrator2
-XR i1p i1n rp rn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb ib3 vdda 0 resonator
-.nodeset v(i1p)=0.55 v(i1n)=0.55 v(i2p)=0.55 v(i2n)=0.55 v(rp)=0.55 v(rn)=0.55
-.nodeset v(xi1.xota.cmfb)=0.4 v(xi2.xota.cmfb)=0.4 v(xr.xota.cmfb)=0.4
+XI1 up un i1p i1n s1p s1n vcm vcmi phi1 phi1b phi2 phi2b phi1e phi2e ib1 vdda 0 integrator1
+XI2 i1p i1n i2p i2n vcm vcmi phi1 phi1b phi2 phi2b phi1e phi2e ib2 vdda 0 integrator2
+XR i1p i1n rp rn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi2e ib3 vdda 0 resonator
 
-* DAC with eight elements up and eight down, so that its charge cancels and it loads the
-* summing nodes in phi2 as in operation; a parked element floats in phi2
-VHI hi 0 {vddd}
-VRP vrpsrc 0 0.9
-RRP vrpsrc vrefp 10
-XCRP vrefp 0 cap_cmim w=80u l=80u
-VRN vrnsrc 0 0.2
-RRN vrnsrc vrefn 10
-XCRN vrefn 0 cap_cmim w=80u l=80u
-XDAC s1p s1n vrefp vrefn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb
-+ hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 hi hi hi hi hi hi hi hi 0 0
-+ vdda vddd 0 dac
+* DAC load on the summing nodes
+* With eight elements up and eight down the reference charge cancels, so the 16 halves of
+* a side that are not parked act as one capacitor to vcm, switched by the DAC's own top-plate
+* devices.
+XDTP1 dtopp phi1e vcmi 0 sg13_lv_nmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as the DAC's top-plate switch
+XDTN1 dtopn phi1e vcmi 0 sg13_lv_nmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as the DAC's top-plate switch
+XDTP2 dtopp phi2e s1p 0 sg13_lv_nmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as the DAC's summing-node switch
+XDTN2 dtopn phi2e s1n 0 sg13_lv_nmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as the DAC's summing-node switch
+XDCP dtopp vcm cap_cmim w=34.5u l=34.5u $ 16 halves of 8.625 um square
+XDCN dtopn vcm cap_cmim w=34.5u l=34.5u $ 16 halves of 8.625 um square
+XDWP dtopp 0 cparasitic c=40f
+XDWN dtopn 0 cparasitic c=40f
 
-* summation load, equivalent caps until the summer cell exists
-XSU1P i1p vcm cap_cmim w=11.5u l=11.5u
-XSU1N i1n vcm cap_cmim w=11.5u l=11.5u
-XSU2P i2p vcm cap_cmim w=5.8u l=5.8u
-XSU2N i2n vcm cap_cmim w=5.8u l=5.8u
-XSURP rp vcm cap_cmim w=5.8u l=5.8u
-XSURN rn vcm cap_cmim w=5.8u l=5.8u
+* summation, loaded by the flash
+XSU up un i1p i1n i2p i2n rp rn wp wn vrefn phi1 phi1b phi2 phi2b phi1e 0 phi2e 0 vdda 0 summer
+XFLP wp 0 cap_cmim w=33u l=33u $ 15 comparator input gates of 109 fF
+XFLN wn 0 cap_cmim w=33u l=33u $ 15 comparator input gates of 109 fF
 
-* DC point only: the summing nodes rest at vcmi and each floating sense node at the
-* level that the switched-capacitor feedback settles to; 1 GH is open at every AC point
-L1P s1p vcmi 1G
-L1N s1n vcmi 1G
-L2P xi2.sump vcmi 1G
-L2N xi2.sumn vcmi 1G
-L3P xr.sump vcmi 1G
-L3N xr.sumn vcmi 1G
-B1 e1 0 V = max(v(xi1.xota.vbn) + 0.5*(v(i1p) + v(i1n)) - v(vcm), 0.1)
-B2 e2 0 V = max(v(xi2.xota.vbn) + 0.5*(v(i2p) + v(i2n)) - v(vcm), 0.1)
-B3 e3 0 V = max(v(xr.xota.vbn) + 0.5*(v(rp) + v(rn)) - v(vcm), 0.1)
-LC1 xi1.xota.cmfb e1 1G
-LC2 xi2.xota.cmfb e2 1G
-LC3 xr.xota.cmfb e3 1G
+* hold the phi2 state for the operating point
+* Each node that only capacitors and open switches reach in phi2, and each high-gain node, is
+* tied through 1 GH to a source that is set to the node's level at the end of the transient
+* run. The inductor is a short at DC and open at every AC point, so the AC runs linearise the
+* circuit at its switched-network state. Its series resistor is 1e15 ohm in the transient
+* run, where it leaves the node free, and is set to 1 mohm afterwards.
+VT1 t1 0 dc 0
+VT2 t2 0 dc 0
+VT3 t3 0 dc 0
+VT4 t4 0 dc 0
+VT5 t5 0 dc 0
+VT6 t6 0 dc 0
+VT7 t7 0 dc 0
+VT8 t8 0 dc 0
+VT9 t9 0 dc 0
+VT10 t10 0 dc 0
+VT11 t11 0 dc 0
+VT12 t12 0 dc 0
+VT13 t13 0 dc 0
+VT14 t14 0 dc 0
+VT15 t15 0 dc 0
+VT16 t16 0 dc 0
+VT17 t17 0 dc 0
+VT18 t18 0 dc 0
+VT19 t19 0 dc 0
+VT20 t20 0 dc 0
+VT21 t21 0 dc 0
+VT22 t22 0 dc 0
+VT23 t23 0 dc 0
+VT24 t24 0 dc 0
+VT25 t25 0 dc 0
+VT26 t26 0 dc 0
+LT1 s1p t1x 1G
+RT1 t1x t1 1e15
+LT2 s1n t2x 1G
+RT2 t2x t2 1e15
+LT3 xi1.bp t3x 1G
+RT3 t3x t3 1e15
+LT4 xi1.xbs.gate t4x 1G
+RT4 t4x t4 1e15
+LT5 xi1.xota.cmfb t5x 1G
+RT5 t5x t5 1e15
+LT6 xi2.sump t6x 1G
+RT6 t6x t6 1e15
+LT7 xi2.sumn t7x 1G
+RT7 t7x t7 1e15
+LT8 xi2.xota.cmfb t8x 1G
+RT8 t8x t8 1e15
+LT9 xr.sump t9x 1G
+RT9 t9x t9 1e15
+LT10 xr.sumn t10x 1G
+RT10 t10x t10 1e15
+LT11 xr.xota.cmfb t11x 1G
+RT11 t11x t11 1e15
+LT12 xr.qb t12x 1G
+RT12 t12x t12 1e15
+LT13 xsu.xbup.gate t13x 1G
+RT13 t13x t13 1e15
+LT14 xsu.xbun.gate t14x 1G
+RT14 t14x t14 1e15
+LT15 i1p t15x 1G
+RT15 t15x t15 1e15
+LT16 i1n t16x 1G
+RT16 t16x t16 1e15
+LT17 xi1.xota.x1 t17x 1G
+RT17 t17x t17 1e15
+LT18 xi1.xota.x2 t18x 1G
+RT18 t18x t18 1e15
+LT19 i2p t19x 1G
+RT19 t19x t19 1e15
+LT20 i2n t20x 1G
+RT20 t20x t20 1e15
+LT21 xi2.xota.x1 t21x 1G
+RT21 t21x t21 1e15
+LT22 xi2.xota.x2 t22x 1G
+RT22 t22x t22 1e15
+LT23 rp t23x 1G
+RT23 t23x t23 1e15
+LT24 rn t24x 1G
+RT24 t24x t24 1e15
+LT25 xr.xota.x1 t25x 1G
+RT25 t25x t25 1e15
+LT26 xr.xota.x2 t26x 1G
+RT26 t26x t26 1e15
+
+* start near the settled levels
+.ic v(i1p)=0.55 v(i1n)=0.55 v(i2p)=0.55 v(i2n)=0.55 v(rp)=0.55 v(rn)=0.55
+.ic v(s1p)=0.3 v(s1n)=0.3 v(xi2.sump)=0.3 v(xi2.sumn)=0.3 v(xr.sump)=0.3 v(xr.sumn)=0.3
+.ic v(xi1.xota.cmfb)=0.3 v(xi2.xota.cmfb)=0.3 v(xr.xota.cmfb)=0.3
 
 * replicas of the integrating and sense caps give their admittance at each frequency
 VRI1 ri1 0 dc 0 ac 0
@@ -118,11 +201,95 @@ IC1 0 xi1.xota.cmfb dc 0 ac 0
 IC2 0 xi2.xota.cmfb dc 0 ac 0
 IC3 0 xr.xota.cmfb dc 0 ac 0
 
+* the held start needs more DC iterations than the default at ss_cold
+.option itl1=1000
+
 .control
 save all
+
+* run the switched network to its phi2 levels
+echo "ota: four clock cycles, then phi2 held"
+tran 0.2n 260n
+if time[length(time) - 1] < 259n
+  echo "ota: the transient run failed, no figures"
+  quit 1
+end
+meas tran l1 find v(s1p) at=259n
+meas tran l2 find v(s1n) at=259n
+meas tran l3 find v(xi1.bp) at=259n
+meas tran l4 find v(xi1.xbs.gate) at=259n
+meas tran l5 find v(xi1.xota.cmfb) at=259n
+meas tran l6 find v(xi2.sump) at=259n
+meas tran l7 find v(xi2.sumn) at=259n
+meas tran l8 find v(xi2.xota.cmfb) at=259n
+meas tran l9 find v(xr.sump) at=259n
+meas tran l10 find v(xr.sumn) at=259n
+meas tran l11 find v(xr.xota.cmfb) at=259n
+meas tran l12 find v(xr.qb) at=259n
+meas tran l13 find v(xsu.xbup.gate) at=259n
+meas tran l14 find v(xsu.xbun.gate) at=259n
+meas tran l15 find v(i1p) at=259n
+meas tran l16 find v(i1n) at=259n
+meas tran l17 find v(xi1.xota.x1) at=259n
+meas tran l18 find v(xi1.xota.x2) at=259n
+meas tran l19 find v(i2p) at=259n
+meas tran l20 find v(i2n) at=259n
+meas tran l21 find v(xi2.xota.x1) at=259n
+meas tran l22 find v(xi2.xota.x2) at=259n
+meas tran l23 find v(rp) at=259n
+meas tran l24 find v(rn) at=259n
+meas tran l25 find v(xr.xota.x1) at=259n
+meas tran l26 find v(xr.xota.x2) at=259n
+let cm1 = 0.5*(v(i1p) + v(i1n)) - v(vcm)
+let cm2 = 0.5*(v(i2p) + v(i2n)) - v(vcm)
+let cm3 = 0.5*(v(rp) + v(rn)) - v(vcm)
+meas tran cm1_v find cm1 at=259n
+meas tran cm2_v find cm2 at=259n
+meas tran cm3_v find cm3 at=259n
+alter VT1 dc = $&l1
+alter VT2 dc = $&l2
+alter VT3 dc = $&l3
+alter VT4 dc = $&l4
+alter VT5 dc = $&l5
+alter VT6 dc = $&l6
+alter VT7 dc = $&l7
+alter VT8 dc = $&l8
+alter VT9 dc = $&l9
+alter VT10 dc = $&l10
+alter VT11 dc = $&l11
+alter VT12 dc = $&l12
+alter VT13 dc = $&l13
+alter VT14 dc = $&l14
+alter VT15 dc = $&l15
+alter VT16 dc = $&l16
+alter VT17 dc = $&l17
+alter VT18 dc = $&l18
+alter VT19 dc = $&l19
+alter VT20 dc = $&l20
+alter VT21 dc = $&l21
+alter VT22 dc = $&l22
+alter VT23 dc = $&l23
+alter VT24 dc = $&l24
+alter VT25 dc = $&l25
+alter VT26 dc = $&l26
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
+  alter rt$k = 1m
+end
+
+* operating point at those levels; the ties on the floating and high-gain nodes must carry
+* almost no current (the outputs' ties carry the summation's tracking current)
+echo "ota: operating point and AC runs"
 op
-let keep = v(xr.keep)
-let i1cm = 0.5*(v(i1p)+v(i1n))
+let itie = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 17 18 21 22 25 26
+  let itie = max(itie, abs(i(vt$k)))
+end
+let tie_na = 1e9*itie
+print tie_na
+if tie_na > 100
+  echo "ota: the phi2 state had not settled, no figures"
+  quit 1
+end
 
 * the resonator's caps may rest on either side; probe the plate on the summing node sump
 let flipped = v(xr.flip) > v(xr.keep)
@@ -144,7 +311,7 @@ end
 alter VRI1 ac = 1
 alter VRI2 ac = 1
 alter $rsrc ac = 1
-ac dec 20 10 10G
+ac dec 20 100 10G
 alter VRI1 ac = 0
 alter VRI2 ac = 0
 alter $rsrc ac = 0
@@ -154,7 +321,7 @@ alter I2P ac = 1
 alter I2N ac = -1
 alter $rip ac = 1
 alter $rin ac = -1
-ac dec 20 10 10G
+ac dec 20 100 10G
 alter I1P ac = 0
 alter I1N ac = 0
 alter I2P ac = 0
@@ -165,13 +332,13 @@ alter $rin ac = 0
 * common-mode loop, voltage then current injection
 alter VRS1 ac = 1
 alter VRS2 ac = 1
-ac dec 20 10 10G
+ac dec 20 100 10G
 alter VRS1 ac = 0
 alter VRS2 ac = 0
 alter IC1 ac = 1
 alter IC2 ac = 1
 alter IC3 ac = 1
-ac dec 20 10 10G
+ac dec 20 100 10G
 
 setplot ac2
 let y1 = -ac1.i(vri1)
@@ -213,6 +380,7 @@ let t3db = db(t3)
 let tc1db = db(tc1)
 let tc2db = db(tc2)
 let tc3db = db(tc3)
+
 * phase margin is the distance of the crossover phase from -180 degrees, after wrapping
 let t1ph = 180/pi*cph(t1)
 let t2ph = 180/pi*cph(t2)
@@ -220,9 +388,9 @@ let t3ph = 180/pi*cph(t3)
 let tc1ph = 180/pi*cph(tc1)
 let tc2ph = 180/pi*cph(tc2)
 let tc3ph = 180/pi*cph(tc3)
-meas ac g1 find a1db at=10
-meas ac g2 find a2db at=10
-meas ac g3 find a3db at=10
+meas ac g1 find a1db at=1k
+meas ac g2 find a2db at=1k
+meas ac g3 find a3db at=1k
 meas ac f1 when t1db=0 fall=1
 meas ac f2 when t2db=0 fall=1
 meas ac f3 when t3db=0 fall=1
@@ -235,8 +403,6 @@ meas ac p3 find t3ph at=f3
 meas ac pc1 find tc1ph at=fc1
 meas ac pc2 find tc2ph at=fc2
 meas ac pc3 find tc3ph at=fc3
-meas ac tlow1 find t1db at=1k
-meas ac tclow1 find tc1db at=1k
 let gain_db = g1
 print gain_db
 let gain_db = g2
@@ -255,6 +421,6 @@ let cm_pm_deg = 180 - abs(pc2 - 360*floor((pc2 + 180)/360))
 print cm_pm_deg
 let cm_pm_deg = 180 - abs(pc3 - 360*floor((pc3 + 180)/360))
 print cm_pm_deg
-print f1 f2 f3 fc1 fc2 fc3 tlow1 tclow1
+print f1 f2 f3 fc1 fc2 fc3
 .endc
 .end
