@@ -12,7 +12,7 @@ XCCM vcm 0 cap_cmim w=80u l=80u
 
 * bias and clock phases, with the rest of the modulator's load on the phases
 * The bias outputs of integrator 2 and the resonator sink into vdda.
-XB osr32 ib1 vdda vdda vcmi vdda vddd 0 bias
+XB osr32 ib1 vdda vdda vcm vcmi vdda vddd 0 bias
 VCLK clksrc 0 pulse(0 {vddd} 0.1n 0.2n 0.2n 24.8n 50n)
 RCLK clksrc clk 50
 XCG clk phi1 phi1b phi2 phi2b phi1e phi2e strobe strobeb vddd 0 clockgen
@@ -44,8 +44,7 @@ RUP usp up 1k
 RUN usn un 1k
 
 * integrator 1
-* Its unused phi1eb and phi2eb ports are tied low.
-XI1 up un i1p i1n s1p s1n vcm vcmi phi1 phi1b phi2 phi2b phi1e 0 phi2e 0 ib1 vdda 0 integrator1
+XI1 up un i1p i1n s1p s1n vcm vcmi phi1 phi1b phi2 phi2b phi1e phi2e ib1 vdda 0 integrator1
 
 * DAC load on the summing nodes
 * With eight elements up and eight down the reference charge cancels, so the 18 halves of

@@ -14,6 +14,9 @@ XCCM vcm 0 cap_cmim w=80u l=80u
 VRN vrnsrc 0 0.2
 RRN vrnsrc vrefn 10
 XCRN vrefn 0 cap_cmim w=80u l=80u
+VRP vrpsrc 0 0.9
+RRP vrpsrc vrefp 10
+XCRP vrefp 0 cap_cmim w=80u l=80u
 
 * bias
 XB osr32 ib1 ib2 ib3 vcm vcmi vdda vddd 0 bias
@@ -63,9 +66,13 @@ XDWP dtopp 0 cparasitic c=40f
 XDWN dtopn 0 cparasitic c=40f
 
 * summation, loaded by the flash
-XSU up un i1p i1n i2p i2n rp rn wp wn vrefn phi1 phi1b phi2 phi2b phi1e 0 phi2e 0 vdda 0 summer
-XFLP wp 0 cap_cmim w=33u l=33u $ 15 comparator input gates of 109 fF
-XFLN wn 0 cap_cmim w=33u l=33u $ 15 comparator input gates of 109 fF
+XSU up un i1p i1n i2p i2n rp rn wp wn wreset vrefp vrefn phi1 phi1b phi2 phi2b phi2e vdda 0 summer
+XFLP wp 0 cparasitic c=170f $ 15 comparator gates in reset and the wiring
+XFLN wn 0 cparasitic c=170f
+* reset level of w from the flash's ladder
+VWR wrsrc 0 0.235
+RWR wrsrc wreset 0.5k
+XCWR wreset 0 cap_cmim w=36.5u l=36.5u
 
 * hold the phi2 state for the operating point
 * Each node that only capacitors and open switches reach in phi2, and each high-gain node, is

@@ -16,6 +16,9 @@ XCCM vcm 0 cap_cmim w=80u l=80u
 VRN vrnsrc 0 0.2
 RRN vrnsrc vrefn 10
 XCRN vrefn 0 cap_cmim w=80u l=80u
+VRP vrpsrc 0 0.9
+RRP vrpsrc vrefp 10
+XCRP vrefp 0 cap_cmim w=80u l=80u
 VIN insrc 0 0.55
 RINP insrc up 1k
 RINN insrc un 1k
@@ -24,7 +27,7 @@ RINN insrc un 1k
 XB osr32 ib1 ib2 ib3 vcm vcmi vdda vddd 0 bias
 VCLK clksrc 0 pulse(0 {vddd} 0.1n 0.2n 0.2n {period/2-0.2n} {period})
 RCLK clksrc clk 50
-XCG clk phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb strobe vddd 0 clockgen
+XCG clk phi1 phi1b phi2 phi2b phi1e phi2e strobe strobeb vddd 0 clockgen
 
 * integrators
 XI1 up un i1p i1n s1p s1n vcm vcmi phi1 phi1b phi2 phi2b phi1e phi2e ib1 vdda 0 integrator1
@@ -44,10 +47,14 @@ XDCN dtopn vcm cap_cmim w=34.5u l=34.5u $ 16 halves of 8.625 um square
 XDWP dtopp 0 cparasitic c=40f
 XDWN dtopn 0 cparasitic c=40f
 
-* summation, reset to vrefn as in the top level and loaded by the flash
-XSU up un i1p i1n i2p i2n rp rn wp wn vrefn phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb vdda 0 summer
-XFLP wp 0 cap_cmim w=33u l=33u $ 15 comparator input gates of 109 fF
-XFLN wn 0 cap_cmim w=33u l=33u $ 15 comparator input gates of 109 fF
+* summation, loaded by the flash
+XSU up un i1p i1n i2p i2n rp rn wp wn wreset vrefp vrefn phi1 phi1b phi2 phi2b phi2e vdda 0 summer
+XFLP wp 0 cparasitic c=170f $ 15 comparator gates in reset and the wiring
+XFLN wn 0 cparasitic c=170f
+* reset level of w from the flash's ladder
+VWR wrsrc 0 0.235
+RWR wrsrc wreset 0.5k
+XCWR wreset 0 cap_cmim w=36.5u l=36.5u
 
 .control
 save i1p i1n i2p i2n rp rn vcm vcmi phi2e vddd

@@ -6,22 +6,22 @@
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16 dn17
 
 * clock phases
-xclock clk phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb strobe vddd vssa clockgen
+xclock clk phi1 phi1b phi2 phi2b phi1e phi2e strobe strobeb vddd vssa clockgen
 
 * bias currents and vcmi
-xbias osr32 ib1 ib2 ib3 vcmi vdda vddd vssa bias
+xbias osr32 ib1 ib2 ib3 vcm vcmi vdda vddd vssa bias
 
 * loop filter
-xint1 inp inn i1p i1n s1p s1n vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb ib1 vdda vssa integrator1
-xint2 i1p i1n i2p i2n vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb ib2 vdda vssa integrator2
-xres i1p i1n rp rn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb ib3 vdda vssa resonator
+xint1 inp inn i1p i1n s1p s1n vcm vcmi phi1 phi1b phi2 phi2b phi1e phi2e ib1 vdda vssa integrator1
+xint2 i1p i1n i2p i2n vcm vcmi phi1 phi1b phi2 phi2b phi1e phi2e ib2 vdda vssa integrator2
+xres i1p i1n rp rn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi2e ib3 vdda vssa resonator
 
 * feedforward summation and flash
-xsum inp inn i1p i1n i2p i2n rp rn wp wn vrefn phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb vdda vssa summer
-xflash wp wn vrefp vrefn strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddd vssa flash
+xsum inp inn i1p i1n i2p i2n rp rn wp wn wreset vrefp vrefn phi1 phi1b phi2 phi2b phi2e vdda vssa summer
+xflash wp wn wreset vrefp vrefn phi2e strobeb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddd vssa flash
 
 * feedback DAC on integrator 1's summing nodes
-xdac s1p s1n vrefp vrefn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb
+xdac s1p s1n vrefp vrefn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi2e
 + up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15 up16 up17
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16 dn17
 + vdda vddd vssa dac
