@@ -181,3 +181,93 @@ phi2, and the fit of the input-linearity bench showed a third-order term of 3.4e
 the summation's 2 pF, the real phi2 load, it is 1.1e-4. Sampling the held input voltage halfway
 between phi1e opening and phi2e closing read about 1% low, because phi1 was already falling, so
 the bench samples it 20 ps after phi1e opens.
+
+Nulling resistor too large
+--------------------------
+
+With a nulling resistor of 50 to 55 squares in ota2 the step settled fast, but in the ota bench
+the loop gain flattened near 6 dB from 50 to 300 MHz and crossed 0 dB again at 600 MHz with 7.6
+degrees of margin at ss_cold. The resistor is now 11 squares in ota1 and 34 in ota2, with 144
+and 42 um2 of Miller capacitance, and every ota bench run shows one crossing.
+
+Shared cascode gate cost common-mode phase
+------------------------------------------
+
+Both cascode pairs of an OTA shared one gate node (vcn) of about 25 kohm. The second stage's
+common mode coupled into it and reached the first-stage cascodes, which left ota1's common-mode
+margin at 44 degrees at ff_hot. The second-stage cascodes now have their own gate (vcd), and the
+decoupling cap on vcn was removed, which had also delayed start-up at ss_cold in slow mode.
+
+Common-mode correction too small at rest
+----------------------------------------
+
+The correction can only add current at the first-stage outputs. At ss_cold in slow mode the load
+mirror's ratio error took up the whole correction at rest, so the outputs stayed near ground and
+recovered slowly. The rest correction is now 1.5 replicas (ota1) and 1 replica (ota2), and the
+load replica is cascoded so that it sees the loads' drain voltage.
+
+vcmi moved with the replica current
+-----------------------------------
+
+The replica's current into the vcmi divider and the copy that cancels it differed by 10 to 13%,
+which moved vcmi by up to 50 mV. vcmi is now divided from vcm at 39 kohm, and the follower is
+1.5 times the replica's width at twice its current, so vcmi is 0.300 to 0.322 V at the corners. A
+ratio of vdda gave 0.27 to 0.33 V, which is why vcmi is made from vcm.
+
+Bottom-plate switches near vcm
+------------------------------
+
+At ss_cold a 2u/4u transmission gate near 0.55 V is 48.8 kohm, and 11.1 kohm when the PMOS well
+sits on the switched node. Integrator 2 and the resonator now use 8u/16u input gates with the
+well on the bottom plate and 20u/40u gates to vcm with the well on vcm, so a2 and b are within
+0.35% of 2 at every corner (integrator_step bench).
+
+Forced levels in the ota bench
+------------------------------
+
+A fixed tie on each common-mode sense node set the output common mode only to within about
+25 mV, because the DC common-mode gain is so high, and it hid the start-up latch of ota2. The
+bench now runs four clock cycles through the real switched networks, holds phi2, and ties every
+floating and high-gain node through 1 GH to its own transient level. At ss_cold the held start
+needs itl1=1000.
+
+Comparator decision memory
+--------------------------
+
+The output latch's 1.5 um set devices start conducting while x and y sit near threshold during
+integration, and their gate charge depends on the output they hold. The comparator toggled
+within 2.5 mV of its threshold, which corrupted every successive-approximation search. The set
+devices are now 0.15 um, the keepers 0.15/0.5 um, and x and y carry 8 fF, which keeps the memory
+within 0.1 mV at tt and ff_hot.
+
+Comparator offset set by the latch
+----------------------------------
+
+With 4u/0.5u input pairs (shrunk to cut kickback) and a 2u/0.5u latch PMOS, dp and dn ran up to
+the tail, so the latch made the decision: 6.8 mV at w from the latch PMOS alone, 8.7 mV over 10
+samples, and four samples of -11.1 to +11.6 mV. The latch PMOS is now 16u/0.25u, the pairs
+6u/1u (the long channel cuts the current-factor spread), the latch NMOS 4u/1u and the resets
+1u, which gives 3.04 mV sigma at w over 30 samples. 10u/1u pairs gave 2.68 mV, but their gate
+load lowered the summation gain by 2.8% and moved the top threshold by 0.29 LSB, because the
+resistive ladder does not follow the gain.
+
+Flash thresholds shrunk by kickback and common mode
+---------------------------------------------------
+
+A four-input StrongARM's threshold moves by 0.5 to 1.5 mV per mV of common-mode difference
+between w and its taps. w floated with almost no common-mode capacitance and was kicked far from
+the taps, while the taps recovered through the ladder at rates that differed by their place on
+it (0.3 ns near vrefn, 5 ns near the top), so the top comparator tripped 2.0 LSB early at tt.
+Each tap is now sampled by an NMOS switch in phi2e and floats through phi1 like w, with
+capacitance matched per gate to w's. w's common mode is anchored on the summation caps, whose
+I1 bottom plates go to vrefp and I2 and R plates to vrefn in phi1, and w is reset to the ladder
+node six units under tap 0, so the common-mode lift at the strobe is about 0.1 V at every corner.
+Setting w's common mode by a cap ratio (reset to ground with a lift cap) had followed the gate
+capacitance and missed by 0.24 LSB at ss_cold. The threshold errors are now at most 0.07 LSB at
+every corner (flash bench).
+
+Ladder node with no capacitance stopped a run
+---------------------------------------------
+
+With ladder nodes carrying only rppd resistors, a flash run at ss_cold stopped at the strobe edge
+("trouble with node xflash.ladder_39"). Every ladder node now carries 2 fF of wiring.
