@@ -99,5 +99,125 @@ in ``signoff/pending``.
      - moderate
      - The constant-gm current peaks at ff, 85 C and 1.08 V (about 1.86 times typical), where the
        Vdsat stacks are tightest, and that crossing is not a CI corner.
-     - Named as a crossing to run before the corners close.
-     - Not run yet; listed in ``signoff/pending`` as ``crossings``.
+     - Named as a crossing to run before the corners close. The bias now holds the OTA pairs'
+       gm rather than a resistor's, so its current spreads 2.35 times over the corners, not 2.7.
+     - ``make crossings`` (``vernotch/crossings.py``) runs the block benches at that crossing
+       and at the other two; the results are in ``doc/crossings.rst``.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, with nothing simulated, found the cases
+below. Each was run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - No bench measured the input path's distortion. A bootstrap that weakens near the input
+       peaks at ss_cold would put a third harmonic on the sampling caps that the loop cannot
+       suppress, while the model samples ideally and every row passes.
+     - A bench sets integrator 1's input to nine static levels through the 1 kohm source and
+       the bootstrapped switches, fits the charge sampled on the caps and the charge
+       transferred, and prints the second- and third-order terms for the model.
+     - ``benches/input_linearity.sp`` at every corner, rows input_sampled_third_order and
+       input_sampled_linearity. The model that takes the terms is not built yet.
+   * - R2
+     - serious
+     - The sequencer was clocked by clk, whose rising edge ends phi2 while phi2e still connects
+       the DAC for 0.41 to 0.82 ns, so chop and the unit under test could change polarity on a
+       connected element. A 1 ns d_cosim delay hid the race.
+     - The sequencer is clocked by phi1, and the whole-circuit bench gives the bridges 50 ps and
+       d_cosim 0.3 ns.
+     - Row dac_controls_after_phi2e (DAC charge bench, controls clocked from phi1 plus 0.3 ns):
+       1.29 to 2.11 ns at the corners.
+   * - R3
+     - moderate
+     - The power row's figure comes from vdda and vddd in the whole-circuit bench, where the
+       sequencer runs in d_cosim and draws nothing, so the IP could exceed 3.2 mW unseen.
+     - The routed sequencer's power at 20 MHz, with the activity of the same run, is to be
+       added to the row's figure.
+     - Not built yet (the sequencer's flow); listed as ``sequencer_power``.
+   * - R4
+     - moderate
+     - A table word left the IP without an entry number, so a user could store every weight
+       one place off.
+     - The sequencer outputs table_index[4:0], valid with table_valid.
+     - ``tests/test_sequencer_rtl.py`` (the index equals the entry written and the unit under
+       test at that time).
+
+Block reviews before the corners closed
+---------------------------------------
+
+The first whole-circuit runs and block simulations of the netlists showed the cases below.
+Each was run on a block bench that fails on the earlier design, and is now a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - serious
+     - ota2's common mode latched at the rail after the supply ramp at ss_cold and ss_hot (530
+       mV), because the sampling caps' bottom plates were shorted together in phi2 and left
+       the summing nodes no common-mode path. The ota bench hid it with a 1 Gohm tie and an
+       ideal sense level.
+     - The bottom plates of integrator 2 and the resonator go to vcm in phi2, and the OTAs'
+       common-mode correction is injected at the first-stage outputs so that it works with
+       the pair cut off. The ota bench drives each OTA through its real switched network and
+       the real summation.
+     - Row startup in both bias settings; rows ota_stability and ota_cm_stability.
+   * - B2
+     - serious
+     - The flash's thresholds sat at about 0.72 of their value (the top comparator 2.0 LSB
+       early at tt), because the 15 comparators kicked the floating w away from the taps'
+       common mode.
+     - The taps are sampled with w and float through phi1 with matched capacitance, w's
+       common mode is anchored on the summation caps, and w is reset to a ladder node.
+     - Rows flash_threshold_top, flash_threshold_middle and flash_threshold_bottom (flash
+       bench on the real ladder and summation).
+   * - B3
+     - serious
+     - The DAC's controls could change while phi2e still connected it (as R2).
+     - As R2.
+     - As R2.
+   * - B4
+     - serious
+     - The summation's and integrator 2's and the resonator's input switches were 48.5 kohm at
+       ss_cold, so c1, c2 and c3 read 0.63, 0.34 and 0.23, and a2 and b 1.87 and 1.94.
+     - The switches are sized at ss_cold, with the PMOS wells on the switched node where that
+       helps.
+     - Rows summation_weight_c1, summation_weight_c2, summation_weight_c3 (summation bench)
+       and integrator_transfer (integrator_step bench, which prints a1, a2 and b).
+   * - B5
+     - serious
+     - The bootstrap's kick device saw 1.54 V, and its discharge cascode 1.56 V, above the
+       1.5 V that sg13_lv allows.
+     - A larger boost capacitor, a held cascode source and a wider cascode.
+     - Rows bootstrap_gate_source, bootstrap_gate_drain and bootstrap_drain_source at every
+       corner; the planted fault ``tests/faults/bootstrap_cascode.patch`` puts the cascode
+       back and must fail bootstrap_drain_source.
+   * - B6
+     - serious
+     - The bias current spread 2.7 times over the corners, so integrator settling missed at
+       ss_cold and ss_hot (23.2 ns) and ota1's gain at ff_hot (56.6 dB).
+     - A PMOS beta multiplier at the input pairs' density, one identical unit to each OTA,
+       and cascoded OTA stages.
+     - Rows ota_gain and integrator_settling.
+   * - B7
+     - serious
+     - The input path's linearity was not measured (as R1).
+     - As R1.
+     - As R1.
