@@ -1,35 +1,83 @@
 Run time of the whole-circuit bench
 ===================================
 
-The whole circuit holds 1081 MOS devices (PSP), 84 rppd ladder units and about 60 cap_cmim, with
-the sequencer in d_cosim. Before the first long run, short runs of the modulator bench were timed
-at tt on one thread (``VERNOTCH_CYCLES=10 signoff sim signoff/vernotch.toml modulator --corner
-tt``, and 12 cycles for the second line):
+The modulator bench runs the whole circuit on transistors for 275 cycles at each corner, so it
+sets the length of CI. CI may run on two cores within 120 minutes, so the four corners together
+must stay near 110 CPU-minutes, which is 6 s of CPU a cycle. Nearly all of it is the evaluation
+of the kit's PSP devices, each of which costs the same at every Newton iteration whatever it
+does, so the cost of a cycle is the number of MOS devices times the Newton iterations a cycle.
+The bench prints both counts beside its seconds a cycle (``timepoints_per_cycle``,
+``rejected_per_cycle``, ``iterations_per_cycle``, ``seconds_per_cycle``), and reports its
+progress every 16 cycles while it runs.
+
+Where the time went
+-------------------
+
+The first whole circuit held 1081 MOS devices. Its timepoints fell mostly at the clock edges,
+and the transistor clock generator caused most of the rejected ones. The runs below are 10-cycle
+runs at tt from the bench's deck, on one thread (CPU seconds are from a loaded machine unless
+noted).
 
 .. list-table::
    :header-rows: 1
 
-   * - Solver settings
-     - Cycles
-     - Wall time
-     - Seconds a cycle
-   * - reltol 1e-4, Gear, XSPICE truncation tolerance 1 (the ngspice default with A devices)
-     - 10
-     - 12 min 35 s
-     - about 75
-   * - reltol 1e-3, Gear, xtrtol 7
-     - 12
-     - 4 min 9 s
-     - 18.7
+   * - Run
+     - MOS
+     - Accepted a cycle
+     - Rejected a cycle
+     - Iterations a cycle
+     - CPU a cycle
+   * - First cut, as landed
+     - 1081
+     - 255
+     - 83
+     - 1465
+     - 15.4 s (13.3 s in an 18-cycle run on a quieter machine)
+   * - First cut with ideal phase sources in place of the clock generator (measurement only)
+     - 981
+     - 213
+     - 27
+     - 900
+     - 5.7 s
+   * - First cut with the 38-device clock generator
+     - 1019
+     - 219
+     - 60
+     - 1196
+     - 14.3 s (loaded)
+   * - As above, trapezoidal integration
+     - 1019
+     - 159
+     - 34
+     - 964
+     - 11.2 s (loaded)
+   * - As above, Gear, with breakpoints every 0.25 ns across the strobe window
+     - 1019
+     - 320
+     - 50
+     - 1305
+     -
+   * - Reworked blocks, 275 cycles (fast mode, tt)
+     - 836
+     - 261
+     - 53
+     - 1153
+     - 6.95 s (loaded)
 
-A 2.5-cycle run from power-up took 199 s, 118 s and 54 s at the three steps from the first
-settings to the second (xtrtol 7 alone, then reltol 1e-3 as well), and the KLU solver saved a
-further 5%, so it is not used.
+In the first cut, the rising clock edge took 81 timepoints, the strobe 29 and the falling edge 77,
+and the rest of the cycle one a nanosecond (the bench's 1 ns maximum step). With ideal phases
+the edges took 58, 37 and 53, and the rejected timepoints fell from 83 to 27, so most of the
+excess came from the clock generator's chains of delayed edges. The reworked clock generator has
+38 devices in place of 100, the DAC 226 in place of 298 (no buffer chains), and the flash 300 in
+place of 405.
 
-A 130-cycle run at tt with the final settings (rshunt and itl4 added) took 18.5 s a cycle.
+Solver settings
+---------------
 
-At 18.7 s a cycle the 275 cycles of the bench (16 to settle, 2 of hold-off, 256 to measure, one
-to write the table entry) take about 86 minutes at one corner, well over the 30 minutes that CI
-aims at. The four corners run side by side, so CI takes at least that long. The bench's time
-limit (``minutes`` in ``signoff/vernotch.toml``) ends a corner that runs longer than 100 minutes,
-and its rows then fail.
+The bench runs with reltol 1e-3, an XSPICE truncation tolerance of 7, 10 Gohm from every node to
+ground, 40 iterations a timepoint and a 1 ns maximum step, against the block benches' reltol
+1e-4. Trapezoidal integration would save a fifth of the iterations, but over the first 10 cycles
+it decided a code 2 LSB away from a run at reltol 1e-4 and a 0.1 ns maximum step, with w within
+0.7 mV of that run's, because the latches' decisions suffered: it is not used.
+``make solver-check`` runs 10 cycles with the bench's settings and with reltol 1e-4 and a 0.1 ns
+maximum step, and prints the largest change of the flash input at a strobe.

@@ -7,16 +7,26 @@ from vernotch import modulator_bench, solver_check
 
 
 def test_largest_difference_in_millivolts():
-    reference = np.array([0.100, -0.200, 0.050])
-    assert solver_check.largest_difference_mv(reference, reference + [0.0002, -0.0007, 0.0001]) == pytest.approx(0.7)
-    assert solver_check.largest_difference_mv(reference, reference + [-0.0007, 0.0002, 0.0001]) == pytest.approx(0.7)
+    reference = np.array([[0.100, 9], [-0.200, 3], [0.050, 8]])
+    shifted = reference + [[0.0002, 0], [-0.0007, 0], [0.0001, 0]]
+    assert solver_check.largest_difference_mv(reference, shifted) == (pytest.approx(0.7), 3)
+    shifted = reference + [[-0.0007, 0], [0.0002, 0], [0.0001, 0]]
+    assert solver_check.largest_difference_mv(reference, shifted) == (pytest.approx(0.7), 3)
+
+
+def test_strobes_after_the_first_differing_code_are_not_compared():
+    reference = np.array([[0.100, 9], [-0.200, 3], [0.050, 8], [0.3, 12]])
+    candidate = np.array([[0.1003, 9], [-0.2004, 4], [0.150, 10], [-0.3, 2]])
+    assert solver_check.largest_difference_mv(reference, candidate) == (pytest.approx(0.4), 2)
 
 
 def test_runs_with_other_strobes_are_refused():
     with pytest.raises(solver_check.CheckError):
-        solver_check.largest_difference_mv(np.zeros(10), np.zeros(9))
+        solver_check.largest_difference_mv(np.zeros((10, 2)), np.zeros((9, 2)))
     with pytest.raises(solver_check.CheckError):
-        solver_check.largest_difference_mv(np.zeros(0), np.zeros(0))
+        solver_check.largest_difference_mv(np.zeros((0, 2)), np.zeros((0, 2)))
+    with pytest.raises(solver_check.CheckError):
+        solver_check.largest_difference_mv(np.zeros(10), np.zeros(10))
 
 
 def test_flash_input_is_read_at_each_rising_strobe():

@@ -278,7 +278,9 @@ def main(argv=None):
     vectors = rawfile.read(raw)
 
     codes, chops, units, writes = sample(vectors, stimulus, vddd)
-    np.savetxt(folder / "flash_inputs.txt", flash_inputs(vectors, vddd), fmt="%.7f")
+    inputs = flash_inputs(vectors, vddd)
+    count = min(len(inputs), len(codes))
+    np.savetxt(folder / "flash_inputs.txt", np.column_stack([inputs[:count], codes[:count]]), fmt=["%.7f", "%d"])
     summation, integrator, start = stimulus.ideal_inputs()
     errors = np.zeros(loop.ELEMENTS)
     errors[PLANTED_ELEMENT] = PLANTED_ERROR

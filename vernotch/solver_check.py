@@ -19,11 +19,19 @@ class CheckError(RuntimeError):
 
 
 def largest_difference_mv(reference, candidate):
-    """Largest change of the flash input at any strobe, in mV; both runs must see the same strobes."""
-    reference, candidate = np.atleast_1d(reference), np.atleast_1d(candidate)
+    """Largest change of the flash input at a strobe, in mV, while both runs decide alike.
+
+    Each run is rows of (w at a strobe, code decided there). Once a code differs the loops
+    follow different paths, so strobes after the first differing decision are not compared.
+    """
+    reference, candidate = np.atleast_2d(reference), np.atleast_2d(candidate)
+    if reference.shape[1] != 2 or candidate.shape[1] != 2:
+        raise CheckError("each run must give a flash input and a code at each strobe")
     if len(reference) == 0 or len(reference) != len(candidate):
         raise CheckError(f"the runs saw {len(reference)} and {len(candidate)} strobes")
-    return 1000 * float(np.max(np.abs(candidate - reference)))
+    differ = np.flatnonzero(reference[:, 1] != candidate[:, 1])
+    compared = len(reference) if len(differ) == 0 else differ[0] + 1
+    return 1000 * float(np.max(np.abs(candidate[:compared, 0] - reference[:compared, 0]))), int(compared)
 
 
 def simulate(corner, cycles, solver, max_step, keep):
@@ -60,9 +68,9 @@ def main(argv=None):
     # run exact first, then the candidate
     exact = simulate(options.corner, options.cycles, "", EXACT_STEP, "exact")
     candidate = simulate(options.corner, options.cycles, options.solver, options.max_step, "candidate")
-    difference = largest_difference_mv(exact, candidate)
-    print(f"largest change of the flash input at a strobe: {difference:.3f} mV over {len(exact)} strobes "
-          f"({'within' if difference < LIMIT_MV else 'over'} {LIMIT_MV} mV)")
+    difference, compared = largest_difference_mv(exact, candidate)
+    print(f"largest change of the flash input at a strobe: {difference:.3f} mV over the first {compared} of "
+          f"{len(exact)} strobes ({'within' if difference < LIMIT_MV else 'over'} {LIMIT_MV} mV)")
     return 0 if difference < LIMIT_MV else 1
 
 
