@@ -37,7 +37,8 @@ def largest_difference_mv(reference, candidate):
 def simulate(corner, cycles, solver, max_step, keep):
     """One short modulator run; keep its flash inputs and log under the name given."""
     environment = dict(os.environ, VERNOTCH_CYCLES=str(cycles), VERNOTCH_SOLVER=solver, VERNOTCH_MAX_STEP=max_step)
-    print(f"solver check: {keep}, options '{solver or 'of the configuration'}', maximum step {max_step}", flush=True)
+    described = solver if solver else ("the configuration's" if solver == "" else "the bench's")
+    print(f"solver check: {keep} run, options {described}, maximum step {max_step}", flush=True)
     done = subprocess.run(["signoff", "sim", "signoff/vernotch.toml", "modulator", "--corner", corner],
                           cwd=ROOT, env=environ_without_none(environment), capture_output=True, text=True)
     print(done.stdout, flush=True)
@@ -65,10 +66,16 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=10)
     parser.add_argument("--solver", default=None, help="options of the candidate (default: the bench's own)")
     parser.add_argument("--max-step", default="1n")
+    parser.add_argument("--keep-exact", action="store_true", help="compare with the exact run kept from before")
     options = parser.parse_args(argv)
 
     # run exact first, then the candidate
-    exact = simulate(options.corner, options.cycles, "", EXACT_STEP, "exact")
+    kept = ROOT / "build/solver_check/exact/flash_inputs.txt"
+    if options.keep_exact and kept.is_file():
+        print(f"solver check: exact run kept in {kept.parent}", flush=True)
+        exact = np.loadtxt(kept)
+    else:
+        exact = simulate(options.corner, options.cycles, "", EXACT_STEP, "exact")
     candidate = simulate(options.corner, options.cycles, options.solver, options.max_step, "candidate")
     difference, compared = largest_difference_mv(exact, candidate)
     print(f"largest change of the flash input at a strobe: {difference:.3f} mV over the first {compared} of "
