@@ -15,8 +15,8 @@ XMCD vcd vcd rd vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XRD rd vssa vssa rppd w=1u l=60u b=0 m=1 $ as XRC
 
 * input pair
-XM1 x1 inp tail tail sg13_lv_pmos w=80u l=0.8u ng=10 as=27.2p ad=27.2p ps=166.8u pd=166.8u $ gm for the bandwidth, long for first-stage gain
-XM2 x2 inn tail tail sg13_lv_pmos w=80u l=0.8u ng=10 as=27.2p ad=27.2p ps=166.8u pd=166.8u $ gm for the bandwidth, long for first-stage gain
+XM1 x1 inp tail tail sg13_lv_pmos w=50u l=0.5u ng=10 as=17p ad=17p ps=106.8u pd=106.8u $ gm for the bandwidth, short so x1 stays light under the nulling resistor
+XM2 x2 inn tail tail sg13_lv_pmos w=50u l=0.5u ng=10 as=17p ad=17p ps=106.8u pd=106.8u $ gm for the bandwidth, short so x1 stays light under the nulling resistor
 
 * cascoded loads
 XM5 x1 vcn b1 vssa sg13_lv_nmos w=48u l=0.3u ng=4 as=16.32p ad=16.32p ps=98.72u pd=98.72u $ low vdsat, x1 sits only one vgs above ground
@@ -41,10 +41,12 @@ XM11 outp ib vdda vdda sg13_lv_pmos w=96u l=0.5u ng=60 as=32.64p ad=32.64p ps=23
 XM12 outn ib vdda vdda sg13_lv_pmos w=96u l=0.5u ng=60 as=32.64p ad=32.64p ps=232.8u pd=232.8u $ 60 units, slews the summation load
 
 * miller compensation
-XRZ1 x1 z1 vssa rppd w=1u l=11u b=0 m=1 $ zero moved into the left half plane
-XRZ2 x2 z2 vssa rppd w=1u l=11u b=0 m=1 $ zero moved into the left half plane
-XCM1 z1 outp cap_cmim w=12u l=12u $ sets the unity-gain frequency
-XCM2 z2 outn cap_cmim w=12u l=12u $ sets the unity-gain frequency
+* The summation's branch behind its transmission gate loads the output with a series RC.
+* The nulling zero is set near that pole, which holds only while x1 stays light.
+XRZ1 x1 z1 vssa rppd w=1u l=26u b=0 m=1 $ zero near the pole of the summation's 2 pF branch
+XRZ2 x2 z2 vssa rppd w=1u l=26u b=0 m=1 $ zero near the pole of the summation's 2 pF branch
+XCM1 z1 outp cap_cmim w=13u l=13u $ sets the unity-gain frequency
+XCM2 z2 outn cap_cmim w=13u l=13u $ sets the unity-gain frequency
 
 * switched-capacitor common-mode sense
 XCS1 outp cmfb cap_cmim w=8.1u l=8.1u $ well above the gate load

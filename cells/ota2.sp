@@ -15,8 +15,8 @@ XMCD vcd vcd rd vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XRD rd vssa vssa rppd w=1u l=60u b=0 m=1 $ as XRC
 
 * input pair
-XM1 x1 inp tail tail sg13_lv_pmos w=20u l=0.6u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ gm for the bandwidth, short enough to keep the summing node light
-XM2 x2 inn tail tail sg13_lv_pmos w=20u l=0.6u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ gm for the bandwidth, short enough to keep the summing node light
+XM1 x1 inp tail tail sg13_lv_pmos w=14u l=0.45u ng=4 as=4.76p ad=4.76p ps=30.72u pd=30.72u $ gm for the bandwidth, short so x1 stays light under the nulling resistor
+XM2 x2 inn tail tail sg13_lv_pmos w=14u l=0.45u ng=4 as=4.76p ad=4.76p ps=30.72u pd=30.72u $ gm for the bandwidth, short so x1 stays light under the nulling resistor
 
 * cascoded loads
 XM5 x1 vcn b1 vssa sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u $ low vdsat, x1 sits only one vgs above ground
@@ -41,10 +41,12 @@ XM11 outp ib vdda vdda sg13_lv_pmos w=41.6u l=0.5u ng=26 as=14.144p ad=14.144p p
 XM12 outn ib vdda vdda sg13_lv_pmos w=41.6u l=0.5u ng=26 as=14.144p ad=14.144p ps=100.88u pd=100.88u $ 26 units, slews the summation load
 
 * miller compensation
-XRZ1 x1 z1 vssa rppd w=1u l=34u b=0 m=1 $ zero moved into the left half plane
-XRZ2 x2 z2 vssa rppd w=1u l=34u b=0 m=1 $ zero moved into the left half plane
-XCM1 z1 outp cap_cmim w=6.5u l=6.5u $ sets the unity-gain frequency
-XCM2 z2 outn cap_cmim w=6.5u l=6.5u $ sets the unity-gain frequency
+* The summation's branch behind its transmission gate loads the output with a series RC.
+* The nulling zero is set near that pole, which holds only while x1 stays light.
+XRZ1 x1 z1 vssa rppd w=1u l=48u b=0 m=1 $ zero near the output pole, 0.5 pF of summation
+XRZ2 x2 z2 vssa rppd w=1u l=48u b=0 m=1 $ zero near the output pole, 0.5 pF of summation
+XCM1 z1 outp cap_cmim w=8u l=8u $ sets the unity-gain frequency, well above the x1 node
+XCM2 z2 outn cap_cmim w=8u l=8u $ sets the unity-gain frequency, well above the x1 node
 
 * switched-capacitor common-mode sense
 XCS1 outp cmfb cap_cmim w=5.8u l=5.8u $ well above the gate load
