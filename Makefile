@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ss_hot ff_hot
-BLOCK_BENCHES := ota integrator_step comparator startup
+BLOCK_BENCHES := ota integrator_step startup comparator flash summer clockgen bootstrap input_linearity dac_charge dac_weights
 MODE ?= fast
 
 .PHONY: all setup test typ corners mc crossings solver-check check clean

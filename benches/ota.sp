@@ -177,6 +177,8 @@ VRS1 rs1 0 dc 0 ac 0
 XRS1 rs1 0 cap_cmim w=8.1u l=8.1u
 VRS2 rs2 0 dc 0 ac 0
 XRS2 rs2 0 cap_cmim w=5.8u l=5.8u
+VRS3 rs3 0 dc 0 ac 0
+XRS3 rs3 0 cap_cmim w=5.8u l=5.8u
 
 * differential probe: a unit voltage in series with each integrating cap, on its summing-node side,
 * made as the equivalent current across the cap
@@ -202,8 +204,8 @@ FC1P i1p xi1.xota.cmfb VRS1 -1
 FC1N i1n xi1.xota.cmfb VRS1 -1
 FC2P i2p xi2.xota.cmfb VRS2 -1
 FC2N i2n xi2.xota.cmfb VRS2 -1
-FC3P rp xr.xota.cmfb VRS2 -1
-FC3N rn xr.xota.cmfb VRS2 -1
+FC3P rp xr.xota.cmfb VRS3 -1
+FC3N rn xr.xota.cmfb VRS3 -1
 IC1 0 xi1.xota.cmfb dc 0 ac 0
 IC2 0 xi2.xota.cmfb dc 0 ac 0
 IC3 0 xr.xota.cmfb dc 0 ac 0
@@ -314,70 +316,84 @@ else
   set rin = i3n
 end
 
-* differential loop, voltage then current injection
+* each loop is broken alone, voltage then current injection, because the three amplifiers
+* couple through the summation's held node and a shared break reads another loop
 alter VRI1 ac = 1
-alter VRI2 ac = 1
-alter $rsrc ac = 1
 ac dec 20 100 10G
 alter VRI1 ac = 0
-alter VRI2 ac = 0
-alter $rsrc ac = 0
 alter I1P ac = 1
 alter I1N ac = -1
-alter I2P ac = 1
-alter I2N ac = -1
-alter $rip ac = 1
-alter $rin ac = -1
 ac dec 20 100 10G
 alter I1P ac = 0
 alter I1N ac = 0
+alter VRI2 ac = 1
+ac dec 20 100 10G
+alter VRI2 ac = 0
+alter I2P ac = 1
+alter I2N ac = -1
+ac dec 20 100 10G
 alter I2P ac = 0
 alter I2N ac = 0
+alter $rsrc ac = 1
+ac dec 20 100 10G
+alter $rsrc ac = 0
+alter $rip ac = 1
+alter $rin ac = -1
+ac dec 20 100 10G
 alter $rip ac = 0
 alter $rin ac = 0
 
-* common-mode loop, voltage then current injection
+* common-mode loops, one at a time
 alter VRS1 ac = 1
-alter VRS2 ac = 1
 ac dec 20 100 10G
 alter VRS1 ac = 0
-alter VRS2 ac = 0
 alter IC1 ac = 1
+ac dec 20 100 10G
+alter IC1 ac = 0
+alter VRS2 ac = 1
+ac dec 20 100 10G
+alter VRS2 ac = 0
 alter IC2 ac = 1
+ac dec 20 100 10G
+alter IC2 ac = 0
+alter VRS3 ac = 1
+ac dec 20 100 10G
+alter VRS3 ac = 0
 alter IC3 ac = 1
 ac dec 20 100 10G
 
 setplot ac2
 let y1 = -ac1.i(vri1)
-let y2 = -ac1.i(vri2)
-let ys1 = -ac3.i(vrs1)
-let ys2 = -ac3.i(vrs2)
+let y2 = -ac3.i(vri2)
+let y3 = -ac5.i($rsrc)
+let ys1 = -ac7.i(vrs1)
+let ys2 = -ac9.i(vrs2)
+let ys3 = -ac11.i(vrs3)
 
 * return ratio from both injections
 let tv1 = -(ac1.v(s1p) - 1)/ac1.v(s1p)
-let ir1 = y1*(v(s1p) - v(i1p))
+let ir1 = y1*(ac2.v(s1p) - ac2.v(i1p))
 let t1 = (tv1*(ir1/(1 - ir1)) - 1)/(tv1 + ir1/(1 - ir1) + 2)
-let tv2 = -(ac1.v(xi2.sump) - 1)/ac1.v(xi2.sump)
-let ir2 = y2*(v(xi2.sump) - v(i2p))
+let tv2 = -(ac3.v(xi2.sump) - 1)/ac3.v(xi2.sump)
+let ir2 = y2*(ac4.v(xi2.sump) - ac4.v(i2p))
 let t2 = (tv2*(ir2/(1 - ir2)) - 1)/(tv2 + ir2/(1 - ir2) + 2)
-let y3 = -ac1.i($rsrc)
-let tv3 = -(ac1.v(xr.$rplate) - 1)/ac1.v(xr.$rplate)
-let ir3 = y3*(v(xr.$rplate) - v(xr.$rout))
+let tv3 = -(ac5.v(xr.$rplate) - 1)/ac5.v(xr.$rplate)
+let ir3 = y3*(ac6.v(xr.$rplate) - ac6.v(xr.$rout))
 let t3 = (tv3*(ir3/(1 - ir3)) - 1)/(tv3 + ir3/(1 - ir3) + 2)
-let tvc1 = -(ac3.v(xi1.xota.cmfb) - 1)/ac3.v(xi1.xota.cmfb)
-let irc1 = ys1*(2*ac4.v(xi1.xota.cmfb) - ac4.v(i1p) - ac4.v(i1n))
+let tvc1 = -(ac7.v(xi1.xota.cmfb) - 1)/ac7.v(xi1.xota.cmfb)
+let irc1 = ys1*(2*ac8.v(xi1.xota.cmfb) - ac8.v(i1p) - ac8.v(i1n))
 let tc1 = (tvc1*(irc1/(1 - irc1)) - 1)/(tvc1 + irc1/(1 - irc1) + 2)
-let tvc2 = -(ac3.v(xi2.xota.cmfb) - 1)/ac3.v(xi2.xota.cmfb)
-let irc2 = ys2*(2*ac4.v(xi2.xota.cmfb) - ac4.v(i2p) - ac4.v(i2n))
+let tvc2 = -(ac9.v(xi2.xota.cmfb) - 1)/ac9.v(xi2.xota.cmfb)
+let irc2 = ys2*(2*ac10.v(xi2.xota.cmfb) - ac10.v(i2p) - ac10.v(i2n))
 let tc2 = (tvc2*(irc2/(1 - irc2)) - 1)/(tvc2 + irc2/(1 - irc2) + 2)
-let tvc3 = -(ac3.v(xr.xota.cmfb) - 1)/ac3.v(xr.xota.cmfb)
-let irc3 = ys2*(2*ac4.v(xr.xota.cmfb) - ac4.v(rp) - ac4.v(rn))
+let tvc3 = -(ac11.v(xr.xota.cmfb) - 1)/ac11.v(xr.xota.cmfb)
+let irc3 = ys3*(2*ac12.v(xr.xota.cmfb) - ac12.v(rp) - ac12.v(rn))
 let tc3 = (tvc3*(irc3/(1 - irc3)) - 1)/(tvc3 + irc3/(1 - irc3) + 2)
 
 * open-loop gain of each amplifier from the current-injection run
-let a1 = (v(i1p) - v(i1n))/(v(s1n) - v(s1p))
-let a2 = (v(i2p) - v(i2n))/(v(xi2.sumn) - v(xi2.sump))
-let a3 = (v(rp) - v(rn))/(v(xr.sumn) - v(xr.sump))
+let a1 = (ac2.v(i1p) - ac2.v(i1n))/(ac2.v(s1n) - ac2.v(s1p))
+let a2 = (ac4.v(i2p) - ac4.v(i2n))/(ac4.v(xi2.sumn) - ac4.v(xi2.sump))
+let a3 = (ac6.v(rp) - ac6.v(rn))/(ac6.v(xr.sumn) - ac6.v(xr.sump))
 let a1db = db(a1)
 let a2db = db(a2)
 let a3db = db(a3)

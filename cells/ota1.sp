@@ -42,11 +42,12 @@ XM12 outn ib vdda vdda sg13_lv_pmos w=96u l=0.5u ng=60 as=32.64p ad=32.64p ps=23
 
 * miller compensation
 * The summation's branch behind its transmission gate loads the output with a series RC.
-* The nulling zero is set near that pole, which holds only while x1 stays light.
-XRZ1 x1 z1 vssa rppd w=1u l=26u b=0 m=1 $ zero near the pole of the summation's 2 pF branch
-XRZ2 x2 z2 vssa rppd w=1u l=26u b=0 m=1 $ zero near the pole of the summation's 2 pF branch
-XCM1 z1 outp cap_cmim w=13u l=13u $ sets the unity-gain frequency
-XCM2 z2 outn cap_cmim w=13u l=13u $ sets the unity-gain frequency
+* A larger nulling resistor raises the loop's crossover into that load's phase drop: 26 squares
+* left 56 degrees at ff_hot, 34 squares 48.
+XRZ1 x1 z1 vssa rppd w=1u l=18u b=0 m=1 $ 18 squares, 72 degrees at ff_hot
+XRZ2 x2 z2 vssa rppd w=1u l=18u b=0 m=1 $ 18 squares, 72 degrees at ff_hot
+XCM1 z1 outp cap_cmim w=15u l=15u $ sets the unity-gain frequency, 180 MHz loop crossover at ff_hot
+XCM2 z2 outn cap_cmim w=15u l=15u $ sets the unity-gain frequency, 180 MHz loop crossover at ff_hot
 
 * switched-capacitor common-mode sense
 XCS1 outp cmfb cap_cmim w=8.1u l=8.1u $ well above the gate load

@@ -221,3 +221,28 @@ Each was run on a block bench that fails on the earlier design, and is now a row
      - The input path's linearity was not measured (as R1).
      - As R1.
      - As R1.
+   * - B8
+     - serious
+     - The whole-circuit run at ff_hot railed every integrator (sndr_db 19.4), because the
+       resonator's toggle flip-flop, clocked by phi2 and a phi2b made from phi2e, changed
+       twice at each fall of phi2, so the caps never swapped.
+     - The orientation is held in two latches on the two phases, read from the master in phi1
+       and from the slave in phi2.
+     - Row resonator_inversion (integrator_step bench, the output after a swap over the output
+       before it, -0.998 at ff_hot before the fix), and the whole-circuit runs.
+   * - B9
+     - serious
+     - The ota bench broke the three OTA loops at once, and they couple through the
+       summation's held node, so it read 72.6 degrees for ota1 at ff_hot where ota1's loop,
+       broken alone, has 56.2 degrees. The common-mode probes of integrator 2 and the
+       resonator also shared one source.
+     - The bench breaks each loop alone, with its own source, and ota1's nulling resistor and
+       Miller caps were resized on the true figure.
+     - Rows ota_stability and ota_cm_stability.
+   * - B10
+     - serious
+     - The whole-circuit run stopped with a timestep too small at a strobe at tt and ff_hot.
+       A Newton iterate went non-finite in a comparator's output latch, the kit's PSP model
+       has no Newton limiting, and ngspice retried from the failed iterate.
+     - Breakpoints every 0.5 ns across the strobe window keep the step short there.
+     - The whole-circuit bench, which must finish 275 cycles at every corner in CI.

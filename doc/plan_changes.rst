@@ -62,3 +62,60 @@ A table word leaving the IP carried no entry number, so a user could store every
 place off. The sequencer has a table_index[4:0] output, registered with table_data and valid
 while table_valid is high. It equals unit_under_test at that time, because the unit advances one
 cycle after the write.
+
+Bias that holds gm
+------------------
+
+The plan's constant-gm bias spread the OTA current 2.7 times over the corners, so the OTAs
+settled too slowly at ss_cold and lost gain at ff_hot. The bias is now a PMOS beta multiplier
+made at the input pairs' density, which holds the pairs' gm over the corners (unit current 4.9
+to 11.5 uA from ss_cold to ff_hot). Each OTA has its own whole unit in place of a fractional
+mirror, and a switched output diode halves every output in slow mode. vcmi is made from vcm
+(vcm times 16/29 through a follower with a replica shift) in place of a ratio of vdda, which
+spread 0.27 to 0.33 V over the corners.
+
+OTAs and their common-mode paths
+--------------------------------
+
+Both stages of each OTA are cascoded, and the common-mode correction is injected at the first
+stage's outputs with range beyond the load current, so the loop can pull the outputs off either
+rail after power-up. The sampling caps of integrator 2 and the resonator take their bottom
+plates to vcm in phi2, where the plan shorted them together, because the summing nodes otherwise
+have no common-mode path in phi2 and ota2 latched at the rail after power-up. Integrator 1's
+bottom-plate short is a bootstrapped switch. The resonator holds its orientation in two latches
+on the two phases in place of a toggle flip-flop (see the design-failure notes).
+
+Summation and flash common mode
+-------------------------------
+
+The comparators' kick on the floating summation node w moved its common mode far from the taps'
+and shrank the flash thresholds to about 0.72 of their value. In phi1 the summation's I1 bottom
+plates now go to vrefp and the I2 and R plates to vrefn, which anchors w's common mode, and w is
+reset in phi2 to the ladder node six units under tap 0. Each tap is sampled with w in phi2e and
+floats through phi1 with capacitance matched per gate to w's. The comparators take strobeb only
+and have a ratioed output latch, which holds the decision until the next strobe.
+
+Clock generator
+---------------
+
+The plan's delay chains made about 300 timepoints a cycle in the whole-circuit run. The clock
+generator now makes the phases with NOR and OAI gates whose cross-coupled feedback passes
+through rppd resistors into the gate loads, which sets the non-overlap gaps with no chains, and
+it delays the strobe from phi1 with an rppd and MIM RC into an inverter. It has 38 devices in
+place of 100. phi2b is made from phi2e and phi1b from phi1e, so a block that needs a true
+complement of phi2 must not use phi2b (see the resonator note).
+
+DAC drivers
+-----------
+
+The NMOS reference switches of each element take up and dn straight from the logic's output
+cells, and one inverter per control drives the PMOS switches. The plan's buffer chains (144 of
+298 devices) are gone, which removed their timepoints from every cycle.
+
+Breakpoints across the strobe
+-----------------------------
+
+The whole-circuit bench places breakpoints every 0.5 ns from 2 to 9 ns after each rising clock
+edge, so the step stays short while the comparators decide. Without them a Newton iterate went
+non-finite at a strobe and the run stopped (see the design-failure notes). They cost about 9%
+more Newton iterations.

@@ -80,4 +80,8 @@ ground, 40 iterations a timepoint and a 1 ns maximum step, against the block ben
 it decided a code 2 LSB away from a run at reltol 1e-4 and a 0.1 ns maximum step, with w within
 0.7 mV of that run's, because the latches' decisions suffered: it is not used.
 ``make solver-check`` runs 10 cycles with the bench's settings and with reltol 1e-4 and a 0.1 ns
-maximum step, and prints the largest change of the flash input at a strobe.
+maximum step, and prints the largest change of the flash input at a strobe. On the design with
+the two-latch resonator and before ota1's last compensation change, it printed 0.033 mV, against
+the 0.5 mV allowed. The same check with a 2 ns maximum step printed 0.068 mV, but saved only 6%
+of the timepoints and 2% of the Newton iterations (256 accepted and 1179 iterations a cycle
+against 271 and 1205 in the same 10-cycle runs), so the bench keeps its 1 ns step.

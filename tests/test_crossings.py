@@ -35,3 +35,22 @@ def test_rewrite_refuses_a_deck_without_a_corner():
 def test_figures_keep_every_printed_value_in_order():
     log = "Circuit: x\nron_ohm = 90.6\nron_ohm = 1.2e+02\nwarning = something\nsettle_error_ppm = 9.7\n"
     assert crossings.figures(log) == [("ron_ohm", 90.6), ("ron_ohm", 120.0), ("settle_error_ppm", 9.7)]
+
+
+def test_nominal_decks_take_each_setting_and_refuse_samples(tmp_path):
+    for name in ("ff_hot_osr32_0", "ff_hot_osr32_1"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "run.sp").write_text(DECK)
+    assert [folder.name for folder in crossings.nominal_decks(tmp_path, "ff_hot")] == ["ff_hot_osr32_0", "ff_hot_osr32_1"]
+    (tmp_path / "ff_hot_sample_1").mkdir()
+    (tmp_path / "ff_hot_sample_1" / "run.sp").write_text(DECK)
+    with pytest.raises(crossings.CrossingError):
+        crossings.nominal_decks(tmp_path, "ff_hot")
+
+
+def test_nominal_decks_refuse_a_missing_deck(tmp_path):
+    with pytest.raises(crossings.CrossingError):
+        crossings.nominal_decks(tmp_path, "ss_cold")
+    (tmp_path / "ss_cold").mkdir()
+    with pytest.raises(crossings.CrossingError):
+        crossings.nominal_decks(tmp_path, "ss_cold")

@@ -113,3 +113,44 @@ def test_peak_swings_read_each_differential_pair():
     print(f"swings from cycle 4: {swings}")
     assert swings == pytest.approx([0.35, 0.4, 0.3])
     assert bench.peak_swings(vectors, stimulus, 10) == pytest.approx([0.2, 0.4, 0.3])
+
+
+def control_vectors(stimulus, codes, chops, units, vddd=1.2):
+    """DAC controls that follow the ring mapping, changing 8 ns into each cycle."""
+    edges = stimulus.edge(np.arange(stimulus.cycles + 1))
+    times = np.arange(0.0, edges[-1], 0.5e-9)
+    cycle = np.clip(np.searchsorted(edges + 8e-9, times, "right") - 1, 0, stimulus.cycles - 1)
+    states = np.array([bench.loop.element_states(codes[n], units[n], chops[n]) for n in range(stimulus.cycles)])
+    vectors = {"time": times}
+    for k in range(bench.loop.ELEMENTS):
+        vectors[f"v(up{k})"] = vddd * (states[cycle, k] > 0)
+        vectors[f"v(dn{k})"] = vddd * (states[cycle, k] < 0)
+    return vectors
+
+
+def test_control_errors_find_a_stuck_element():
+    stimulus = bench.Stimulus(12, 50e-9)
+    codes = np.array([8, 9, 7, 6, 8, 10, 3, 4, 8, 8, 7, 12])
+    chops = np.arange(12) % 2
+    units = np.zeros(12, int)
+    vectors = control_vectors(stimulus, codes, chops, units)
+    assert bench.control_errors(vectors, stimulus, codes, units, chops, 1.2) == []
+    # element 8 (ring position 7) held at plus through cycles 6 and 7, where code 3 and 4 want minus
+    held = (vectors["time"] > stimulus.edge(6)) & (vectors["time"] < stimulus.edge(8))
+    vectors["v(up8)"] = np.where(held, 1.2, vectors["v(up8)"])
+    vectors["v(dn8)"] = np.where(held, 0.0, vectors["v(dn8)"])
+    assert bench.control_errors(vectors, stimulus, codes, units, chops, 1.2) == [6, 7]
+
+
+def test_resonator_pole_recovers_k_in_both_directions():
+    stimulus = bench.Stimulus(80, 50e-9)
+    rng = np.random.default_rng(7)
+    integrator1 = 0.05 * rng.standard_normal(80)
+    for k in (0.98, 1.03):
+        resonator = np.zeros(80)
+        for n in range(1, 80):
+            resonator[n] = -k * resonator[n - 1] + 2 * integrator1[n - 1] + 1e-3
+        ends = stimulus.edge(np.arange(80) + 1) - 1e-9
+        vectors = {"time": ends, "v(xdut.i1p)": 0.55 + integrator1 / 2, "v(xdut.i1n)": 0.55 - integrator1 / 2,
+                   "v(xdut.rp)": 0.55 + resonator / 2, "v(xdut.rn)": 0.55 - resonator / 2}
+        assert bench.resonator_pole(vectors, stimulus, 0) == pytest.approx(k, abs=1e-6)

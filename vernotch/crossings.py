@@ -53,18 +53,30 @@ def figures(log_text):
     return found
 
 
+def nominal_decks(decks, base):
+    """The decks that signoff wrote at a base corner, one for each combination of its 'at' keys."""
+    folders = sorted(decks.glob(f"{base}*"))
+    if not folders:
+        raise CrossingError(f"signoff wrote no deck at {base} in {decks}")
+    for folder in folders:
+        if "_sample_" in folder.name:
+            raise CrossingError(f"signoff wrote a mismatch sample in {folder}, where a nominal deck was asked for")
+        if not (folder / "run.sp").is_file():
+            raise CrossingError(f"signoff wrote no deck in {folder}")
+    return folders
+
+
 def run_bench(bench, names):
     """Run one bench at the base corners it needs, then at each crossing."""
     results = {}
     for base in sorted({CROSSINGS[name]["base"] for name in names}):
         print(f"crossings: {bench} at {base}, for its deck", flush=True)
-        subprocess.run(["signoff", "sim", "signoff/vernotch.toml", bench, "--corner", base], cwd=ROOT,
-                       capture_output=True, text=True)
+        # a crossing is a nominal run, so the base corner is run without mismatch samples
+        subprocess.run(["signoff", "sim", "signoff/vernotch.toml", bench, "--corner", base, "--samples", "0"],
+                       cwd=ROOT, capture_output=True, text=True)
         decks = ROOT / f"build/signoff/vernotch.sim.{bench}/spec/{bench}"
         spiceinit = ROOT / f"build/signoff/vernotch.sim.{bench}/spice/.spiceinit"
-        for folder in sorted(decks.glob(f"{base}*")):
-            if not (folder / "run.sp").is_file():
-                raise CrossingError(f"signoff wrote no deck in {folder}")
+        for folder in nominal_decks(decks, base):
             for name in names:
                 if CROSSINGS[name]["base"] != base:
                     continue

@@ -105,7 +105,7 @@ def deck(stimulus, vdd, vddd, header, netlist, raw):
     release = stimulus.edge(0) + period / 4
     enable = stimulus.edge(CAL_START) + period / 4
     includes = "\n".join(f".include {ROOT}/cells/{name}.sp" for name in PARENTS)
-    saved = " ".join([f"v(t{k})" for k in range(15)] + [f"v({name})" for name in outputs[36:]] +
+    saved = " ".join([f"v(t{k})" for k in range(15)] + [f"v({name})" for name in outputs] +
                      ["v(clk)", "v(phi1)", "v(xdut.strobe)", "vdda#branch", "vddd#branch",
                       *(f"v(xdut.{node})" for node in STATE_NODES), "v(xdut.wp)", "v(xdut.wn)"])
     return f"""vernotch whole modulator
@@ -195,6 +195,30 @@ def flash_inputs(vectors, vddd):
     instants = times[rising] + (vddd / 2 - strobe[rising]) / (strobe[rising + 1] - strobe[rising]) * \
         (times[rising + 1] - times[rising])
     return np.interp(instants, times, vectors["v(xdut.wp)"] - vectors["v(xdut.wn)"])
+
+
+def control_errors(vectors, stimulus, codes, units, chops, vddd):
+    """Cycles whose DAC controls in phi2 differ from the ring mapping of that cycle's code."""
+    instants = stimulus.edge(np.arange(1, stimulus.cycles) + 1) - stimulus.period / 4
+    times = vectors["time"]
+
+    def bits(name):
+        return (np.interp(instants, times, vectors[f"v({name})"]) > vddd / 2).astype(int)
+
+    states = np.column_stack([bits(f"up{k}") - bits(f"dn{k}") for k in range(loop.ELEMENTS)])
+    return [cycle for cycle, held in zip(range(1, stimulus.cycles), states)
+            if not np.array_equal(held, loop.element_states(codes[cycle], units[cycle], chops[cycle]))]
+
+
+def resonator_pole(vectors, stimulus, first):
+    """k of R[n] = -k R[n-1] + b I1[n-1] + c, fitted to the states at the end of each phi2."""
+    instants = stimulus.edge(np.arange(first, stimulus.cycles) + 1) - 1e-9
+    times = vectors["time"]
+    integrator1 = np.interp(instants, times, vectors["v(xdut.i1p)"] - vectors["v(xdut.i1n)"])
+    resonator = np.interp(instants, times, vectors["v(xdut.rp)"] - vectors["v(xdut.rn)"])
+    terms = np.column_stack([-resonator[:-1], integrator1[:-1], np.ones(len(resonator) - 1)])
+    fitted, *_ = np.linalg.lstsq(terms, resonator[1:], rcond=None)
+    return float(fitted[0])
 
 
 def peak_swings(vectors, stimulus, first):
@@ -298,6 +322,11 @@ def main(argv=None):
         print(f"ideal_peak_{name}_v = {ideal_peak:.4f}")
     if not np.array_equal(chops, ideal_chops):
         raise BenchError("the sequencer's chop bit does not follow the ideal loop's")
+    lost = control_errors(vectors, stimulus, codes, units, chops, vddd)
+    if lost:
+        raise BenchError(f"the DAC controls differ from the ring mapping of the code in {len(lost)} cycles, "
+                         f"first in cycle {lost[0]}: the co-simulation lost an event")
+    print(f"resonator_pole = {resonator_pole(vectors, stimulus, settled):.4f}")
     measured = slice(SETTLE, SETTLE + RECORD)
     if options.cycles >= SETTLE + RECORD:
         print(f"sndr_db = {spectrum.sndr(2 * codes[measured] - 15, SIGNAL_BIN, 16, RECORD):.3f}")
