@@ -246,3 +246,63 @@ Each was run on a block bench that fails on the earlier design, and is now a row
        has no Newton limiting, and ngspice retried from the failed iterate.
      - Breakpoints every 0.5 ns across the strobe window keep the step short there.
      - The whole-circuit bench, which must finish 275 cycles at every corner in CI.
+
+Review of the architecture changes
+----------------------------------
+
+The changes listed in ``plan_changes.rst`` (the sequencer clocked by phi1, the new bias, the
+cascoded OTAs, the integrators' common-mode paths and the resonator's latch pair, the summation
+and flash common mode, the clock generator, the DAC drivers and the whole-circuit bench's
+breakpoints) were reviewed against the specification by working cases on the netlists, with
+block runs and whole-circuit runs of up to 275 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - A1
+     - serious
+     - The resonator inverts with a gain above one. Fitting R[n] = -k R[n-1] + b I1[n-1] to
+       the whole circuit's states gives k = 1.022 at tt (275 cycles) and 1.03 at ss_cold and
+       ff_hot, while integrator 2 fits 1.000. The noise transfer at fs/2 is then about 4(k - 1),
+       so the planted error reaches the output 9 to 14% high and every table entry with it:
+       cal_ratio reads 1.078 at tt, and over 24 tone phases it reaches 1.17 to 1.23 for k from
+       1.022 to 1.033. The block bench reads 1.008 at tt and misses most of it. The error grows
+       during phi1, scales as 1/C (1.015 with both caps doubled) and falls to 1.010 at ff_hot
+       with the summation's R inputs on an ideal vcm.
+     - Not found yet. Keeping the caps on the amplifier until phi2 falls made it worse on the
+       block (1.065 at ff_hot against 1.029), as did separate early and late controls for the
+       summing-node and output sides (1.047 at tt, 1.070 at ff_hot).
+     - Row resonator_pole on the whole-circuit bench, 0.99 to 1.01; on the pending list.
+   * - A2
+     - moderate
+     - ota1's loop had 56 degrees at ff_hot in fast mode, against 60, once measured alone.
+     - As B9.
+     - Row ota_stability.
+   * - A3
+     - moderate
+     - The whole-circuit run costs 8 to 10.6 s of CPU a cycle on a loaded machine, above the
+       6 s that CI on two cores allows. The strobe-window breakpoints cost 9% of the iterations
+       and end 9 ns after the edge, while at ss_cold the comparator outputs pass mid-rail 9.2
+       to 10.6 ns after it; a 24-cycle ss_cold run without them finished with the same codes.
+     - Open. The cost is recorded in ``runtime.rst``; a cheaper whole circuit needs fewer
+       devices and edges.
+     - The bench's seconds_per_cycle, timepoints_per_cycle and iterations_per_cycle.
+   * - A4
+     - minor
+     - The datasheet lacked table_index and phi1, the plan changes named a 27-bit status word,
+       the crossings record was missing, and the pending list still named rows that pass.
+     - Documents brought up to date.
+     - This record and ``crossings.rst``.
+
+No fault was found in the sequencer's clocking (the element controls move about 0.4 ns into
+phi1, at least 0.97 ns after phi2e has fallen, and the registered code has 2.6 ns of hold), the
+bias (vcmi within 7 mV of its final value by the first calibrating cycle), the common-mode
+feedback of the OTAs, the latch pair's ordering, the summation and flash (c1 within 0.3% at the
+strobe at ss_cold, threshold errors under 0.04 LSB at ff_hot), the clock generator's gaps under
+the top level's loads, or the DAC drivers.

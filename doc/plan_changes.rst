@@ -20,8 +20,19 @@ Icarus.
 
 Both shims keep a port's bits in one 32-bit word, so the d_cosim wrapper
 (``benches/sequencer_cosim.sv``) has one 18-bit input vector and three output vectors of 18, 18
-and 27 bits, where the tool notes advise one of each. A 63-bit output vector hung the Icarus shim
-in an endless loop.
+and 32 bits (the last holds chop, the unit under test, the table word, its index and
+table_valid), where the tool notes advise one of each. A 63-bit output vector hung the Icarus
+shim in an endless loop.
+
+d_cosim cannot take back a timestep, and the Verilator shim sends an output bit only when it
+differs from the last one it sent. When ngspice rejected a step in which the sequencer had sent
+a DAC control, that change was lost: at ff_hot element 8 stayed at plus for 44 cycles while
+its comparator read low, and sndr_db fell to 21.8. The bench builds the shim with a small change
+(``vernotch/cosim.py``): when an input arrives that the model already holds, which is how
+d_cosim repeats the inputs of a rejected step, or when time goes back, every output is marked
+unsent, and d_cosim schedules only those that differ from what the analog side holds. The bench
+also compares the DAC controls in each phi2 with the ring mapping of that cycle's code, and
+fails the run if one differs.
 
 Whole-circuit run from power-up
 -------------------------------

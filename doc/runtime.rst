@@ -85,3 +85,7 @@ the two-latch resonator and before ota1's last compensation change, it printed 0
 the 0.5 mV allowed. The same check with a 2 ns maximum step printed 0.068 mV, but saved only 6%
 of the timepoints and 2% of the Newton iterations (256 accepted and 1179 iterations a cycle
 against 271 and 1205 in the same 10-cycle runs), so the bench keeps its 1 ns step.
+
+The bench asks ngspice for KLU in place of its default sparse solver. Both solve the same
+matrix, and in two 10-cycle runs started together at tt KLU took 10.5 s a cycle against 12.3 s
+with the same timepoints and iterations. The solver check with KLU printed 0.038 mV.

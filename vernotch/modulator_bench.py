@@ -30,8 +30,9 @@ HOLDOFF = 2
 FIRST_SAMPLE = CAL_START + HOLDOFF
 STATE_NODES = ("i1p", "i1n", "i2p", "i2n", "rp", "rn")
 # The whole circuit at the block benches' reltol runs about 80 s a cycle, too slow for CI, so it
-# runs with these settings; vernotch/solver_check.py holds them against an exact run.
-SOLVER = os.environ.get("VERNOTCH_SOLVER", "reltol=1e-3 xtrtol=7 rshunt=1e10 itl4=40")
+# runs with these settings; vernotch/solver_check.py holds them against an exact run. KLU solves
+# the same matrix as ngspice's default sparse solver about 15% faster here.
+SOLVER = os.environ.get("VERNOTCH_SOLVER", "reltol=1e-3 xtrtol=7 rshunt=1e10 itl4=40 klu")
 MAX_STEP = os.environ.get("VERNOTCH_MAX_STEP", "1n")
 STATISTICS = {"timepoints": "Accepted timepoints", "rejected": "Rejected timepoints",
               "iterations": "Transient iterations"}
@@ -95,6 +96,7 @@ def deck(stimulus, vdd, vddd, header, netlist, raw):
     half = stimulus.amplitude / 2
     therm = " ".join(f"t{k}" for k in range(15))
     therm_down = " ".join(f"t{k}" for k in reversed(range(15)))
+    handover = "\n".join(f"aflop{k} d_raw_t{k} d_handover NULL NULL d_t{k} NULL handover_flop" for k in range(15))
     up = " ".join(f"up{k}" for k in range(18))
     down = " ".join(f"dn{k}" for k in range(18))
     outputs = [*(f"up{k}" for k in reversed(range(18))), *(f"dn{k}" for k in reversed(range(18))), "chop",
@@ -149,10 +151,20 @@ xdut vdda vddd 0 inp inn vrefp vrefn vcm clk osr32 phi1 {therm} {up} {down} vern
 * sequencer through Verilator behind bridges, clocked by phi1
 * The bridge and model delays are those of a flip-flop and a few gates, not longer, so that the
 * element controls reach the DAC no later than they would in silicon.
-ainputs [phi1 rst_n cal_en {therm_down}] [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split())}] to_logic
+ainputs [phi1 rst_n cal_en {therm_down}] [d_clk d_rst_n d_cal_en {" ".join("d_raw_" + n for n in therm_down.split())}] to_logic
 * Between these levels the bridge reads unknown, which the Verilator model ignores, so a
 * comparator output that lingers mid-rail changes the sequencer's input once.
 .model to_logic adc_bridge in_low={0.3 * vddd:.4g} in_high={0.7 * vddd:.4g} rise_delay=50p fall_delay=50p
+
+* decisions handed to the sequencer 12 ns after phi1 rises
+* d_cosim loses an input change made in a timestep that ngspice rejects, and most rejections
+* fall on the strobe. Flip-flops hand the decisions over once the slowest comparator has settled
+* (10.6 ns after the clock edge at ss_cold), about 10 ns before phi1 falls, so the DAC is set in
+* phi1 as in silicon.
+alate d_clk d_handover late
+.model late d_buffer(rise_delay=12n fall_delay=1n)
+{handover}
+.model handover_flop d_dff(clk_delay=10p)
 asequencer [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split())}] [{" ".join("d_" + n for n in outputs)}] sequencer
 .model sequencer d_cosim simulation="./sequencer.so" delay=300p
 aoutputs [{" ".join("d_" + n for n in outputs)}] [{" ".join(outputs)}] to_levels
@@ -326,7 +338,8 @@ def main(argv=None):
     if lost:
         raise BenchError(f"the DAC controls differ from the ring mapping of the code in {len(lost)} cycles, "
                          f"first in cycle {lost[0]}: the co-simulation lost an event")
-    print(f"resonator_pole = {resonator_pole(vectors, stimulus, settled):.4f}")
+    if options.cycles >= SETTLE + RECORD:
+        print(f"resonator_pole = {resonator_pole(vectors, stimulus, settled):.4f}")
     measured = slice(SETTLE, SETTLE + RECORD)
     if options.cycles >= SETTLE + RECORD:
         print(f"sndr_db = {spectrum.sndr(2 * codes[measured] - 15, SIGNAL_BIN, 16, RECORD):.3f}")
