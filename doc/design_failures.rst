@@ -322,16 +322,19 @@ the crossover further into the summation load's phase drop (34 squares gave 48 d
 ota1 now has 18 squares and 15 um Miller caps, which give 72.5 degrees at ff_hot with a 180 MHz
 crossover. Integrator 1 then settles in 17.4 ns at ss_cold, against 15.9 ns before.
 
-DAC control lost in a rejected step
------------------------------------
+DAC control lost by the co-simulation
+-------------------------------------
 
 With the resonator repaired, the whole-circuit run at ff_hot still read sndr_db 21.8 against
 the ideal loop's 63.4, with the codes' tone 8% too large. Fitting each cycle's change of
 integrator 1 against its input and code left errors of exactly one DAC unit in cycles 130 to 173
 and 214 to 257, all with codes under 8. A rerun that saved the DAC controls showed comparator 7
 falling cleanly in cycle 130 while element 8, at ring position 7, stayed at plus until the code
-rose again. The sequencer had computed the change in a timestep that ngspice then rejected, and
-the Verilator shim, which sends an output only when it differs from the last one sent, never
-sent it again. The shim is now built to send every output again after a rejected step (see the
-plan changes), and the bench fails any run whose DAC controls differ from the ring mapping of
-the code.
+rose again. The sequencer never saw that fall. d_cosim cuts a timestep when the model answers
+later in the step than its delay (0.3 ns then, against a 1 ns maximum step) and drops the input
+changes still queued in that step. The bench now gives d_cosim a 1.2 ns delay, hands the
+decisions over through flip-flops at one instant in phi1, and fails any run whose DAC controls
+differ from the ring mapping of the code, which is how the next two failures were found: with
+the flip-flops and a three-level input bridge, an unknown level at power-up left the lower
+comparators' inputs unknown for the whole ss_cold run (the input bridge now has one threshold),
+and with the 0.3 ns delay a ss_cold run still lost two falls in cycle 15.

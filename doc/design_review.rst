@@ -134,8 +134,7 @@ below. Each was run on the shortest bench that shows it.
      - The sequencer was clocked by clk, whose rising edge ends phi2 while phi2e still connects
        the DAC for 0.41 to 0.82 ns, so chop and the unit under test could change polarity on a
        connected element. A 1 ns d_cosim delay hid the race.
-     - The sequencer is clocked by phi1, and the whole-circuit bench gives the bridges 50 ps and
-       d_cosim 0.3 ns.
+     - The sequencer is clocked by phi1, so its state changes only after phi2e has fallen.
      - Row dac_controls_after_phi2e (DAC charge bench, controls clocked from phi1 plus 0.3 ns):
        1.29 to 2.11 ns at the corners.
    * - R3
@@ -246,6 +245,15 @@ Each was run on a block bench that fails on the earlier design, and is now a row
        has no Newton limiting, and ngspice retried from the failed iterate.
      - Breakpoints every 0.5 ns across the strobe window keep the step short there.
      - The whole-circuit bench, which must finish 275 cycles at every corner in CI.
+   * - B11
+     - serious
+     - With the resonator repaired, the whole-circuit run at ff_hot still read sndr_db 21.8: the
+       co-simulated sequencer never saw a comparator's fall, and one DAC element stayed at plus
+       for 44 cycles.
+     - d_cosim gets a delay longer than the maximum step, so that it never cuts a step and drops
+       queued inputs, flip-flops hand the decisions to the sequencer 12 ns into phi1, and the
+       bench fails any run whose DAC controls differ from the ring mapping of the code.
+     - The whole-circuit bench at every corner.
 
 Review of the architecture changes
 ----------------------------------

@@ -24,15 +24,19 @@ and 32 bits (the last holds chop, the unit under test, the table word, its index
 table_valid), where the tool notes advise one of each. A 63-bit output vector hung the Icarus
 shim in an endless loop.
 
-d_cosim cannot take back a timestep, and the Verilator shim sends an output bit only when it
-differs from the last one it sent. When ngspice rejected a step in which the sequencer had sent
-a DAC control, that change was lost: at ff_hot element 8 stayed at plus for 44 cycles while
-its comparator read low, and sndr_db fell to 21.8. The bench builds the shim with a small change
-(``vernotch/cosim.py``): when an input arrives that the model already holds, which is how
-d_cosim repeats the inputs of a rejected step, or when time goes back, every output is marked
-unsent, and d_cosim schedules only those that differ from what the analog side holds. The bench
-also compares the DAC controls in each phi2 with the ring mapping of that cycle's code, and
-fails the run if one differs.
+d_cosim hands queued input changes to the model once a timestep has been accepted. When the
+model answers later in the step than the d_cosim delay, d_cosim cuts the step and drops the
+input changes still queued in it, which the model then never sees: at ff_hot element 8 stayed
+at plus for 44 cycles after its comparator fell, and sndr_db fell to 21.8. The bench therefore
+gives d_cosim a 1.2 ns delay, longer than the 1 ns maximum step, so that it never cuts a step,
+and XSPICE flip-flops hand the comparator decisions to the sequencer at one instant, 12 ns after
+phi1 rises, once the slowest comparator has settled. The input bridge has one threshold, because
+an unknown level on a flip-flop leaves its output unknown, which the two-state model ignores.
+The sequencer's state and the DAC controls still change inside phi1, after phi2e has fallen and
+while the DAC's bottom plates sit on vcm, so the longer delays hide no race; the DAC charge
+bench keeps silicon-like delays for the dac_controls_after_phi2e row. The bench also compares
+the DAC controls in each phi2 with the ring mapping of that cycle's code, and fails the run if
+one differs.
 
 Whole-circuit run from power-up
 -------------------------------
@@ -63,8 +67,7 @@ phi1, which rises only after phi2e and phi2 have fallen and the non-overlap gap 
 its state and the element controls change only in phi1. vernotch brings phi1 out as a pin for
 it. The comparators still decide early in phi1 and hold their decisions until the next strobe,
 so the code that the sequencer registers at phi1's rising edge is the one decided in the
-previous cycle, as before. In the whole-circuit bench the bridges and the d_cosim model have
-delays of 50 ps and 0.3 ns, no longer than a flip-flop and a few gates take in silicon.
+previous cycle, as before.
 
 Table index output
 ------------------

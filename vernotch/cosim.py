@@ -32,39 +32,6 @@ def port_headers(header_text, folder):
         (folder / name).write_text("/* Generated code: do not edit. */\n" + "\n".join(rows) + "\n")
 
 
-# d_cosim can't take back a timestep, and the shim sends an output only when it differs from
-# the last one it sent. An output sent during a step that ngspice then rejects is lost, and the
-# DAC control stays wrong until the bit changes again (one element stuck at plus for 44 cycles
-# at ff_hot). After a rejected step d_cosim passes the same input again, so the shim marks every
-# output unsent when an input arrives that the model already holds, or when time goes back.
-# d_cosim then schedules only the outputs that differ from what the analog side holds.
-RESEND_PATCHES = [
-    ("static unsigned char previous_output[outs + inouts];\n",
-     "static unsigned char previous_output[outs + inouts];\nstatic int resend;\nstatic double latest;\n"),
-    ("  } else if (msb == 0 && lsb == 0) {       \\\n    topp->name = val ? 1 : 0;              \\\n    return;",
-     "  } else if (msb == 0 && lsb == 0) {       \\\n    resend |= (topp->name ? 1 : 0) == (val ? 1 : 0); \\\n"
-     "    topp->name = val ? 1 : 0;              \\\n    return;"),
-    ("  } else {                                 \\\n    if (val)                               \\\n"
-     "      topp->name |= (1 << (msb - index));  \\",
-     "  } else {                                 \\\n"
-     "    resend |= ((topp->name >> (msb - index)) & 1) == (val ? 1u : 0u); \\\n"
-     "    if (val)                               \\\n      topp->name |= (1 << (msb - index));  \\"),
-    ("    topp = (Vlng *)pinfo->handle;\n    topp->eval();\n",
-     "    topp = (Vlng *)pinfo->handle;\n    topp->eval();\n"
-     "    if (resend || pinfo->vtime < latest)\n        memset(previous_output, 2, sizeof previous_output);\n"
-     "    resend = 0;\n    latest = pinfo->vtime;\n"),
-]
-
-
-def resend_after_rejection(text):
-    """ngspice's Verilator shim, made to send its outputs again after a rejected timestep."""
-    for old, new in RESEND_PATCHES:
-        if text.count(old) != 1:
-            raise CosimError(f"ngspice's Verilator shim has changed: '{old.splitlines()[0].strip()}' is not found once")
-        text = text.replace(old, new)
-    return "#include <cstring>\n" + text
-
-
 def build(folder, window, log):
     """Verilate the sequencer with its wrapper into folder/sequencer.so and return its path."""
     folder = Path(folder)
@@ -77,12 +44,10 @@ def build(folder, window, log):
     # verilate to find the ports, then build with the shim
     run(common + ["--cc", *map(str, SOURCES)], log)
     port_headers((objects / "Vlng.h").read_text(), objects)
-    patched = objects / "verilator_shim_resend.cpp"
-    patched.write_text(resend_after_rejection((shim / "verilator_shim.cpp").read_text()))
     run(common + ["--CFLAGS", f"-I{shim}", "--cc", "--build", "--exe", str(shim / "verilator_main.cpp"),
-                  str(patched), *map(str, SOURCES)], log)
+                  str(shim / "verilator_shim.cpp"), *map(str, SOURCES)], log)
     library = folder / "sequencer.so"
-    run(["g++", "--shared", str(objects / "verilator_shim_resend.o"), str(objects / "verilated.o"),
+    run(["g++", "--shared", str(objects / "verilator_shim.o"), str(objects / "verilated.o"),
          str(objects / "verilated_threads.o"), str(objects / "Vlng__ALL.a"), "-pthread", "-o", str(library)], log)
     return library
 

@@ -149,24 +149,25 @@ vmode osr32 0 0
 xdut vdda vddd 0 inp inn vrefp vrefn vcm clk osr32 phi1 {therm} {up} {down} vernotch
 
 * sequencer through Verilator behind bridges, clocked by phi1
-* The bridge and model delays are those of a flip-flop and a few gates, not longer, so that the
-* element controls reach the DAC no later than they would in silicon.
 ainputs [phi1 rst_n cal_en {therm_down}] [d_clk d_rst_n d_cal_en {" ".join("d_raw_" + n for n in therm_down.split())}] to_logic
-* Between these levels the bridge reads unknown, which the Verilator model ignores, so a
-* comparator output that lingers mid-rail changes the sequencer's input once.
-.model to_logic adc_bridge in_low={0.3 * vddd:.4g} in_high={0.7 * vddd:.4g} rise_delay=50p fall_delay=50p
+* One threshold, so that no input is ever unknown: an unknown edge on a flip-flop's clock or
+* data leaves its output unknown, which the two-state Verilator model ignores.
+.model to_logic adc_bridge in_low={0.5 * vddd:.4g} in_high={0.5 * vddd:.4g} rise_delay=50p fall_delay=50p
 
 * decisions handed to the sequencer 12 ns after phi1 rises
-* d_cosim loses an input change made in a timestep that ngspice rejects, and most rejections
-* fall on the strobe. Flip-flops hand the decisions over once the slowest comparator has settled
-* (10.6 ns after the clock edge at ss_cold), about 10 ns before phi1 falls, so the DAC is set in
-* phi1 as in silicon.
+* Flip-flops hand the decisions over at one instant, once the slowest comparator has settled
+* (10.6 ns after the clock edge at ss_cold) and about 10 ns before phi1 falls, so the DAC is set
+* in phi1 as in silicon while its bottom plates sit on vcm.
 alate d_clk d_handover late
 .model late d_buffer(rise_delay=12n fall_delay=1n)
 {handover}
 .model handover_flop d_dff(clk_delay=10p)
 asequencer [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split())}] [{" ".join("d_" + n for n in outputs)}] sequencer
-.model sequencer d_cosim simulation="./sequencer.so" delay=300p
+* d_cosim cuts the timestep when the model answers later in the step than its delay, and then
+* drops the inputs still queued in that step, which the model never sees. A delay longer than
+* the 1 ns maximum step never cuts it. The sequencer's state still changes inside phi1, long
+* after phi2e has fallen.
+.model sequencer d_cosim simulation="./sequencer.so" delay=1.2n
 aoutputs [{" ".join("d_" + n for n in outputs)}] [{" ".join(outputs)}] to_levels
 .model to_levels dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
 

@@ -26,39 +26,54 @@ bias halved.
 
 ## Results
 
-Every figure names the run that made it, and every one is from the schematic (no block is drawn
-yet). "Sign-off run" is `signoff run signoff/vernotch.toml` in a fresh clone on 2026-12-20, which
-was stopped before the whole-circuit runs finished; its block benches had all completed. Rows that
-are not met or not built yet are in `signoff/pending`, with their reasons.
+Every figure is from the schematic (no block is drawn yet) and names the run that made it. The
+block figures come from `signoff sim signoff/vernotch.toml BENCH --corner C` on 2026-12-21, on
+the design of this release (the ota, integrator_step, input_linearity and startup benches after
+ota1's last compensation change). Rows that are not met or not built yet are in
+`signoff/pending`, with their reasons; CI runs every row again.
 
-| Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Run |
-|---|---|---|---|---|---|---|
-| OTA DC gain, worst of three, osr32 low / high (dB) | 69.0 / 70.1 | 69.8 / 73.9 | 65.5 / 68.9 | **56.6** / 61.9 | at least 60 | sign-off run, ota bench |
-| Phase margin, differential loop, worst (deg) | 69.8 | 64.6 | 66.6 | 65.9 | at least 60 | sign-off run, ota bench |
-| Phase margin, common-mode loop, worst (deg) | 62.4 | 66.6 | 65.0 | 60.3 | at least 45 | sign-off run, ota bench |
-| Integrator settling to 0.1%, worst of three (ns) | 18.2 | **23.2** | **21.3** | 11.8 | at most 20 | sign-off run, integrator_step bench |
-| Start-up common-mode error, osr32 low / high (mV) | 25.5 / 33.8 | **530** / **530** | **529** / **530** | 37.3 / 29.0 | at most 50 | sign-off run, startup bench |
-| Comparator offset sigma at w, 30 samples (mV) | 3.49 | | | | at most 6 | sign-off run, comparator bench |
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| OTA DC gain, worst of three, both bias settings (dB) | 67.2 | 66.6 | 63.3 | 65.4 | at least 60 |
+| Phase margin, each loop broken alone, worst (deg) | 74.7 | 88.9 | 79.2 | 66.8 | at least 60 |
+| Common-mode phase margin, worst (deg) | 62.1 | 71.2 | 63.2 | 60.7 | at least 45 |
+| Integrator settling to 0.1%, worst of three (ns) | 14.5 | 17.4 | 18.2 | 11.6 | at most 20 |
+| Integrator transfer against the ideal charge (%) | 0.29 | 0.37 | 0.19 | 0.33 | at most 0.5 |
+| Resonator swap on the block | 1.008 | 1.011 | 1.003 | 1.029 | 0.9 to 1.1 |
+| Start-up common-mode error, worst of both settings (mV) | 21.2 | 24.7 | 15.7 | 28.4 | at most 50 |
+| Summation weights c1 / c2 (c3 equals c2) | 0.9998 / 0.2506 | 1.0008 / 0.2508 | 1.0002 / 0.2507 | 0.9999 / 0.2507 | within 1% |
+| Flash threshold error, worst of top, middle, bottom (LSB) | 0.008 | 0.039 | 0.102 | 0.039 | within 0.15 |
+| Clock gaps, rising / falling edge (ns) | 0.211 / 0.131 | 0.290 / 0.197 | 0.233 / 0.145 | 0.153 / 0.082 | at least 0 |
+| Bootstrap on-resistance (ohm) | 89 | 131 | 134 | 76 | at most 300 |
+| Bootstrap device voltage, worst (V) | 1.330 | 1.414 | 1.325 | 1.393 | at most 1.5 |
+| Sampled input, deviation from a line (ppm) | 0.5 | 2.3 | 1.1 | 18.7 | at most 30 |
+| DAC controls after phi2e (ns) | 1.58 | 2.11 | 2.01 | 1.29 | at least 0 |
 
-Figures in bold miss their limit and are on the pending list.
+Mismatch at tt over 30 fixed-seed samples: the comparator's offset at w has a sigma of 5.0 mV
+(limit 6 mV), and unit 0's charge over the reference's a sigma of 0.11% (limit 0.2%). The
+crossings of the ranges are in `doc/crossings.rst`.
 
-The whole circuit on transistors, with the sequencer in d_cosim, has not yet finished the 275
-cycles that give sndr_db and cal_ratio at any corner. What the shorter runs of the modulator bench
-(`VERNOTCH_CYCLES=N signoff sim signoff/vernotch.toml modulator --corner C`) showed:
+The whole circuit on transistors, with the sequencer in d_cosim, 275 cycles in fast mode
+(`signoff sim signoff/vernotch.toml modulator --corner C`, runs of 2026-12-21 on this release):
 
-| Corner | Cycles | Result |
-|---|---|---|
-| tt | 130 | completed; 18.5 s a cycle; power 1.76 mW (vdda and vddd, cycles 16 to 129); codes equal the ideal loop's for the first 8 cycles and stay within 2 codes of them after; integrator outputs within 0.55 V differential |
-| tt | 275 (CI run) | stopped by ngspice with a timestep too small at cycle 84, before the input bridge got two levels |
-| ff_hot | 130 | stopped by ngspice with a timestep too small at cycle 95 |
-| ss_cold, ss_hot | 40 | completed; ota2's output common mode sits at the rail for 15 to 25 cycles after power-up and the codes then swing between 0 and 15 |
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| sndr_db, OSR 16, planted 10% unit error | TT_SNDR | SC_SNDR | SH_SNDR | FF_SNDR | at least 40 (44 at tt) |
+| The ideal loop for the same stimulus (dB) | 63.4 | 63.4 | 63.4 | 63.4 | |
+| cal_ratio | TT_CAL | SC_CAL | SH_CAL | FF_CAL | 0.8 to 1.2 |
+| Resonator pole k | TT_K | SC_K | SH_K | FF_K | 0.99 to 1.01 (pending) |
+| Power, vdda and vddd (mW) | TT_P | SC_P | SH_P | FF_P | at most 3.2 at tt |
+| CPU a cycle, loaded machine (s) | TT_S | SC_S | SH_S | FF_S | |
 
-The real-number model, the DAC layout and the sequencer's own bench and flow are not built yet.
+The sequencer's power is not in these figures yet (it needs the sequencer's flow). Over 256
+cycles even the ideal loop's SNDR scatters from 47 to 73 dB with the tone's phase, so these are
+functional figures; the specification's SNDR rows are judged on the real-number model, which is
+not built yet, and neither are the DAC layout and the sequencer's own bench and flow.
 
 ## Use
 
-You need the machine's own tools: ngspice 45 with its Icarus bridge (d_cosim, ivlng), Icarus
-Verilog, GNU make, Python 3.11 and `signoff`, the project's sign-off command. Only a last line
+You need the machine's own tools: ngspice 45 with its co-simulation shims (d_cosim), Verilator
+and g++ for the whole-circuit bench, Icarus Verilog, GNU make, Python 3.11 and `signoff`, the project's sign-off command. Only a last line
 of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on
 the pending list. The Python packages (numpy, scipy, pytest) are installed by the commands below.
 
@@ -68,6 +83,8 @@ the pending list. The Python packages (numpy, scipy, pytest) are installed by th
 | `make check` | Builds the sequencer, runs the Python tests (`python3 -m pytest tests`), then `signoff run` on every configuration in `signoff/` |
 | `make corners` | The block benches at every corner |
 | `make mc` | The comparator's offset over 30 mismatch samples |
+| `make crossings` | The block benches at the three crossings of the ranges (`doc/crossings.rst`) |
+| `make solver-check` | The whole-circuit bench's solver settings against an exact run over 10 cycles |
 
 CI (`.ci/run`) installs what it needs and calls `make check`.
 
