@@ -63,6 +63,18 @@ noted).
      - 53
      - 1153
      - 6.95 s (loaded)
+   * - Two-latch resonator, ota1 recompensated, KLU, 275 cycles, four corners side by side
+     - 848
+     - 260
+     - 52
+     - 1148
+     - 8.0 s
+   * - As above, 40 cycles, idle machine
+     - 848
+     - 268
+     - 55
+     - 1188
+     - 9.3 s
 
 In the first cut, the rising clock edge took 81 timepoints, the strobe 29 and the falling edge 77,
 and the rest of the cycle one a nanosecond (the bench's 1 ns maximum step). With ideal phases
@@ -89,3 +101,15 @@ against 271 and 1205 in the same 10-cycle runs), so the bench keeps its 1 ns ste
 The bench asks ngspice for KLU in place of its default sparse solver. Both solve the same
 matrix, and in two 10-cycle runs started together at tt KLU took 10.5 s a cycle against 12.3 s
 with the same timepoints and iterations. The solver check with KLU printed 0.038 mV.
+
+Where it stands
+---------------
+
+The bench does not meet 6 s a cycle. On an idle machine a 40-cycle run at tt takes 9.3 s a
+cycle, because the first cycles after power-up cost the most, and the 275-cycle runs took 7.6 to
+9.4 s a cycle with four of them side by side, so the four corners take about 140 CPU-minutes.
+The attempts so far: the 38-device clock generator, the DAC without buffer chains and the
+smaller flash (1081 to 836 devices, 1465 to 1153 iterations a cycle), KLU (about 15%), and a
+2 ns maximum step (2% fewer iterations, not kept). The strobe-window breakpoints cost about 9%
+and keep the run from stopping. The next steps are fewer devices in the flash and the DAC, where
+most of the 848 sit, and breakpoints placed by each corner's strobe.
