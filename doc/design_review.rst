@@ -285,7 +285,9 @@ block runs and whole-circuit runs of up to 275 cycles.
        with the summation's R inputs on an ideal vcm.
      - Not found yet. Keeping the caps on the amplifier until phi2 falls made it worse on the
        block (1.065 at ff_hot against 1.029), as did separate early and late controls for the
-       summing-node and output sides (1.047 at tt, 1.070 at ff_hot).
+       summing-node and output sides (1.047 at tt, 1.070 at ff_hot) and opening the
+       summation's R-branch switches with phi2e (1.036 at ff_hot, and integrator_transfer
+       0.89%).
      - Row resonator_pole on the whole-circuit bench, 0.99 to 1.01; on the pending list.
    * - A2
      - moderate
