@@ -53,21 +53,24 @@ Mismatch at tt over 30 fixed-seed samples: the comparator's offset at w has a si
 (limit 6 mV), and unit 0's charge over the reference's a sigma of 0.11% (limit 0.2%). The
 crossings of the ranges are in `doc/crossings.rst`.
 
-The whole circuit on transistors, with the sequencer in d_cosim, 275 cycles in fast mode
-(`signoff sim signoff/vernotch.toml modulator --corner C`, runs of 2026-12-21 on this release's
-circuits). The tt and ff_hot runs handed the decisions to the sequencer through the bench's
-flip-flops with a three-level input bridge and a 0.3 ns model delay; the ss_cold and ss_hot runs
-came before the flip-flops. The bench as released (one-threshold bridge, 1.2 ns delay) is run
-at every corner by CI.
+The whole circuit on transistors, with the sequencer in d_cosim, 275 cycles in fast mode, from
+the fresh-clone `.ci/run` of 2026-12-21 on this release's circuits and bench (its `signoff run`
+failed only on cal_recovery at ss_cold, which is now on the pending list):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| sndr_db, OSR 16, planted 10% unit error | 62.9 | 60.2 | 68.8 | 59.5 | at least 40 (44 at tt) |
+| sndr_db, OSR 16, planted 10% unit error | 59.2 | 47.6 | 68.8 | 60.0 | at least 40 (44 at tt) |
 | The ideal loop for the same stimulus (dB) | 63.4 | 63.4 | 63.4 | 63.4 | |
-| cal_ratio | 1.097 | 1.117 | 1.010 | 1.088 | 0.8 to 1.2 |
-| Resonator pole k | 1.022 | 1.047 | 1.003 | 1.033 | 0.99 to 1.01 (pending) |
-| Power, vdda and vddd (mW) | 3.059 | 1.698 | 2.363 | 4.856 | at most 3.2 at tt |
-| CPU a cycle, four runs side by side (s) | 8.0 | 9.4 | 8.7 | 7.6 | |
+| cal_ratio | 1.088 | **1.329** | 1.010 | 1.093 | 0.8 to 1.2 |
+| Resonator pole k | **1.022** | **1.049** | 1.003 | **1.033** | 0.99 to 1.01 |
+| Power, vdda and vddd (mW) | 3.059 | | | | at most 3.2 at tt |
+| CPU a cycle, four runs side by side (s) | 9.9 | 10.1 | 9.4 | 9.6 | |
+
+Figures in bold miss their limit and are on the pending list. Earlier runs of the same circuits
+with the bench's previous hand-over (tt and ff_hot with the flip-flops and a 0.3 ns model delay,
+ss_cold and ss_hot before the flip-flops) gave cal_ratio 1.097, 1.117, 1.010 and 1.088 and
+sndr_db 62.9, 60.2, 68.8 and 59.5, so at ss_cold, where k is largest, the figures move with the
+bench's timing.
 
 The sequencer's power is not in these figures yet (it needs the sequencer's flow). Over 256
 cycles even the ideal loop's SNDR scatters from 47 to 73 dB with the tone's phase, so these are
