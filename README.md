@@ -63,7 +63,7 @@ failed only on cal_recovery at ss_cold, which is now on the pending list):
 | The ideal loop for the same stimulus (dB) | 63.4 | 63.4 | 63.4 | 63.4 | |
 | cal_ratio | 1.088 | **1.329** | 1.010 | 1.093 | 0.8 to 1.2 |
 | Resonator pole k | **1.022** | **1.049** | 1.003 | **1.033** | 0.99 to 1.01 |
-| Power, vdda and vddd (mW) | 3.059 | | | | at most 3.2 at tt |
+| Power, vdda and vddd (mW) | 3.059 | 1.698 | 2.363 | 4.856 | at most 3.2 at tt |
 | CPU a cycle, four runs side by side (s) | 9.9 | 10.1 | 9.4 | 9.6 | |
 
 Figures in bold miss their limit and are on the pending list. Earlier runs of the same circuits
