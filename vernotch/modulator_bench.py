@@ -181,6 +181,16 @@ write {raw}
 """
 
 
+def levels(vectors, instants, name, vddd):
+    """A logic node read as 0 or 1 at each instant."""
+    return (np.interp(instants, vectors["time"], vectors[f"v({name})"]) > vddd / 2).astype(int)
+
+
+def differential(vectors, instants, positive, negative):
+    """A differential pair of the circuit at each instant."""
+    return np.interp(instants, vectors["time"], vectors[f"v(xdut.{positive})"] - vectors[f"v(xdut.{negative})"])
+
+
 def sample(vectors, stimulus, vddd):
     """Codes, chop bits, units and table writes, read 1 ns before each cycle's closing edge."""
     times = vectors["time"]
@@ -189,7 +199,7 @@ def sample(vectors, stimulus, vddd):
         raise BenchError(f"the transient stopped at {times[-1]:.4g} s, before {instants[-1]:.4g} s")
 
     def bits(name):
-        return (np.interp(instants, times, vectors[f"v({name})"]) > vddd / 2).astype(int)
+        return levels(vectors, instants, name, vddd)
 
     codes = sum(bits(f"t{k}") for k in range(15))
     chops = bits("chop")
@@ -213,12 +223,8 @@ def flash_inputs(vectors, vddd):
 def control_errors(vectors, stimulus, codes, units, chops, vddd):
     """Cycles whose DAC controls in phi2 differ from the ring mapping of that cycle's code."""
     instants = stimulus.edge(np.arange(1, stimulus.cycles) + 1) - stimulus.period / 4
-    times = vectors["time"]
-
-    def bits(name):
-        return (np.interp(instants, times, vectors[f"v({name})"]) > vddd / 2).astype(int)
-
-    states = np.column_stack([bits(f"up{k}") - bits(f"dn{k}") for k in range(loop.ELEMENTS)])
+    states = np.column_stack([levels(vectors, instants, f"up{k}", vddd) - levels(vectors, instants, f"dn{k}", vddd)
+                              for k in range(loop.ELEMENTS)])
     return [cycle for cycle, held in zip(range(1, stimulus.cycles), states)
             if not np.array_equal(held, loop.element_states(codes[cycle], units[cycle], chops[cycle]))]
 
@@ -226,9 +232,8 @@ def control_errors(vectors, stimulus, codes, units, chops, vddd):
 def resonator_pole(vectors, stimulus, first):
     """k of R[n] = -k R[n-1] + b I1[n-1] + c, fitted to the states at the end of each phi2."""
     instants = stimulus.edge(np.arange(first, stimulus.cycles) + 1) - 1e-9
-    times = vectors["time"]
-    integrator1 = np.interp(instants, times, vectors["v(xdut.i1p)"] - vectors["v(xdut.i1n)"])
-    resonator = np.interp(instants, times, vectors["v(xdut.rp)"] - vectors["v(xdut.rn)"])
+    integrator1 = differential(vectors, instants, "i1p", "i1n")
+    resonator = differential(vectors, instants, "rp", "rn")
     terms = np.column_stack([-resonator[:-1], integrator1[:-1], np.ones(len(resonator) - 1)])
     fitted, *_ = np.linalg.lstsq(terms, resonator[1:], rcond=None)
     return float(fitted[0])
@@ -237,9 +242,8 @@ def resonator_pole(vectors, stimulus, first):
 def peak_swings(vectors, stimulus, first):
     """Largest differential output of integrator 1, integrator 2 and the resonator, at the end of each phi2."""
     instants = stimulus.edge(np.arange(first, stimulus.cycles) + 1) - 1e-9
-    differential = [np.interp(instants, vectors["time"], vectors[f"v(xdut.{positive})"] - vectors[f"v(xdut.{negative})"])
-                    for positive, negative in zip(STATE_NODES[::2], STATE_NODES[1::2])]
-    return [float(np.abs(values).max()) for values in differential]
+    return [float(np.abs(differential(vectors, instants, positive, negative)).max())
+            for positive, negative in zip(STATE_NODES[::2], STATE_NODES[1::2])]
 
 
 def statistics(log_text, cycles):
@@ -339,10 +343,9 @@ def main(argv=None):
     if lost:
         raise BenchError(f"the DAC controls differ from the ring mapping of the code in {len(lost)} cycles, "
                          f"first in cycle {lost[0]}: the co-simulation lost an event")
-    if options.cycles >= SETTLE + RECORD:
-        print(f"resonator_pole = {resonator_pole(vectors, stimulus, settled):.4f}")
     measured = slice(SETTLE, SETTLE + RECORD)
     if options.cycles >= SETTLE + RECORD:
+        print(f"resonator_pole = {resonator_pole(vectors, stimulus, settled):.4f}")
         print(f"sndr_db = {spectrum.sndr(2 * codes[measured] - 15, SIGNAL_BIN, 16, RECORD):.3f}")
         print(f"ideal_sndr_db = {spectrum.sndr(2 * ideal[measured] - 15, SIGNAL_BIN, 16, RECORD):.3f}")
     print(f"power_mw = {power(vectors, stimulus, vdd, vddd) * 1e3:.4f}")
