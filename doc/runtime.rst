@@ -108,6 +108,10 @@ Where it stands
 The bench does not meet 6 s a cycle. On an idle machine a 40-cycle run at tt takes 9.3 s a
 cycle, because the first cycles after power-up cost the most, and the 275-cycle runs took 7.6 to
 9.4 s a cycle with four of them side by side, so the four corners take about 140 CPU-minutes.
+In the fresh-clone CI run of 2026-12-21 they took 9.4 to 10.1 s a cycle (about 180 CPU-minutes,
+with another run sharing the machine for part of it), and the block benches at every corner
+with the two mismatch rows about 42 CPU-minutes (block runs of the same day, summed). On two
+cores that is about 90 to 110 minutes, close to the 120 that CI is allowed.
 The attempts so far: the 38-device clock generator, the DAC without buffer chains and the
 smaller flash (1081 to 836 devices, 1465 to 1153 iterations a cycle), KLU (about 15%), and a
 2 ns maximum step (2% fewer iterations, not kept). The strobe-window breakpoints cost about 9%
