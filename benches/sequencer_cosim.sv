@@ -7,6 +7,8 @@ module sequencer_cosim #(
     input  logic [17:0] inputs,
     output logic [17:0] up,
     output logic [17:0] down,
+    output logic [17:0] up_n,
+    output logic [17:0] down_n,
     output logic [31:0] status
 );
     logic chop, table_valid;
@@ -21,6 +23,8 @@ module sequencer_cosim #(
         .therm(inputs[14:0]),
         .element_up(up),
         .element_down(down),
+        .element_up_n(up_n),
+        .element_down_n(down_n),
         .chop,
         .unit_under_test,
         .table_data,

@@ -11,6 +11,8 @@ module sequencer #(
     input  logic        cal_en,
     output logic [17:0] element_up,
     output logic [17:0] element_down,
+    output logic [17:0] element_up_n,
+    output logic [17:0] element_down_n,
     output logic        chop,
     output logic [4:0]  unit_under_test,
     output logic [19:0] table_data,
@@ -55,6 +57,10 @@ module sequencer #(
 
     assign element_up[17] = rst_n && ~chop;
     assign element_down[17] = rst_n && chop;
+
+    // drive the DAC's PMOS switches from their own output cells
+    assign element_up_n = ~element_up;
+    assign element_down_n = ~element_down;
 
     // weight and demodulate one code
     logic [COUNT_W-1:0] index;

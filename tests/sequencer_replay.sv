@@ -8,7 +8,7 @@ module sequencer_replay;
     logic rst_n = 1'b1;
     logic cal_en = 1'b0;
     logic [14:0] therm = '0;
-    logic [17:0] element_up, element_down;
+    logic [17:0] element_up, element_down, element_up_n, element_down_n;
     logic chop, table_valid;
     logic [4:0] unit_under_test;
     logic [19:0] table_data;
@@ -36,8 +36,8 @@ module sequencer_replay;
             rst_n = reset_level[0];
             cal_en = calibrating[0];
             #1;
-            $fdisplay(response, "%b %b %b %0d %h %b %0d", element_up, element_down, chop, unit_under_test, table_data,
-                      table_valid, table_index);
+            $fdisplay(response, "%b %b %b %0d %h %b %0d %b %b", element_up, element_down, chop, unit_under_test,
+                      table_data, table_valid, table_index, element_up_n, element_down_n);
             #9 clk = 1'b1;
             #10 clk = 1'b0;
         end

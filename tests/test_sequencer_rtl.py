@@ -22,7 +22,11 @@ def replay(tmp_path, rows):
     subprocess.run(["vvp", "-n", str(binary), f"+stimulus={stimulus}", f"+response={response}"],
                    check=True, capture_output=True)
     lines = response.read_text().split()
-    return [lines[k:k + 7] for k in range(0, len(lines), 7)]
+    return [lines[k:k + 9] for k in range(0, len(lines), 9)]
+
+
+def flip(bits):
+    return bits.translate(str.maketrans("01", "10"))
 
 
 def thermometer(code):
@@ -52,6 +56,7 @@ def test_ring_mapping_and_chop(run):
         expected_down = "".join("1" if states[e] < 0 else "0" for e in reversed(range(18)))
         assert (unit, chop) == (sequencer.unit, sequencer.chop), f"cycle {cycle}"
         assert (up, down) == (expected_up, expected_down), f"cycle {cycle}"
+        assert (rows[cycle][7], rows[cycle][8]) == (flip(expected_up), flip(expected_down)), f"cycle {cycle}"
         if reset:
             sequencer.clock(code, calibrating_now)
 
