@@ -52,30 +52,30 @@ XCLstrobeb strobeb vssa cparasitic c=0.3p
 Vtoken tokensource 0 PWL(0 0 130n 0 130.2n {vddd} 170n {vddd} 170.2n 0)
 Aread [phi1 tokensource] [edge token] reader
 .model reader adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1p fall_delay=1p
-Astage0 token edge NULL NULL stage0 NULL register
-Astage1 stage0 edge NULL NULL stage1 NULL register
-Astage2 stage1 edge NULL NULL stage2 NULL register
-Astage3 stage2 edge NULL NULL stage3 NULL register
-Astage4 stage3 edge NULL NULL stage4 NULL register
-Astage5 stage4 edge NULL NULL stage5 NULL register
-Astage6 stage5 edge NULL NULL stage6 NULL register
-Astage7 stage6 edge NULL NULL stage7 NULL register
-Astage8 stage7 edge NULL NULL stage8 NULL register
-Astage9 stage8 edge NULL NULL stage9 NULL register
-Astage10 stage9 edge NULL NULL stage10 NULL register
-Astage11 stage10 edge NULL NULL stage11 NULL register
-Astage12 stage11 edge NULL NULL stage12 NULL register
-Astage13 stage12 edge NULL NULL stage13 NULL register
-Astage14 stage13 edge NULL NULL stage14 NULL register
-Astage15 stage14 edge NULL NULL stage15 NULL register
-Astage16 stage15 edge NULL NULL stage16 NULL register
-Astage17 stage16 edge NULL NULL stage17 NULL register
-Astage18 stage17 edge NULL NULL stage18 NULL register
+Astage0 token edge NULL NULL stage0 stage0b register
+Astage1 stage0 edge NULL NULL stage1 stage1b register
+Astage2 stage1 edge NULL NULL stage2 stage2b register
+Astage3 stage2 edge NULL NULL stage3 stage3b register
+Astage4 stage3 edge NULL NULL stage4 stage4b register
+Astage5 stage4 edge NULL NULL stage5 stage5b register
+Astage6 stage5 edge NULL NULL stage6 stage6b register
+Astage7 stage6 edge NULL NULL stage7 stage7b register
+Astage8 stage7 edge NULL NULL stage8 stage8b register
+Astage9 stage8 edge NULL NULL stage9 stage9b register
+Astage10 stage9 edge NULL NULL stage10 stage10b register
+Astage11 stage10 edge NULL NULL stage11 stage11b register
+Astage12 stage11 edge NULL NULL stage12 stage12b register
+Astage13 stage12 edge NULL NULL stage13 stage13b register
+Astage14 stage13 edge NULL NULL stage14 stage14b register
+Astage15 stage14 edge NULL NULL stage15 stage15b register
+Astage16 stage15 edge NULL NULL stage16 stage16b register
+Astage17 stage16 edge NULL NULL stage17 stage17b register
+Astage18 stage17 edge NULL NULL stage18 stage18b register
 .model register d_dff clk_delay=0.3n set_delay=0.1n reset_delay=0.1n rise_delay=1p fall_delay=1p
-Adrive [stage0 stage1 stage2 stage3 stage4 stage5 stage6 stage7 stage8 stage9 stage10 stage11 stage12 stage13 stage14 stage15 stage16 stage17 stage18] [up0drive up1drive up2drive up3drive up4drive up5drive up6drive up7drive up8drive up9drive up10drive up11drive up12drive up13drive up14drive up15drive up16drive up17drive dn17drive] levels
+Adrive [stage0 stage1 stage2 stage3 stage4 stage5 stage6 stage7 stage8 stage9 stage10 stage11 stage12 stage13 stage14 stage15 stage16 stage17 stage18 stage0b stage1b stage2b stage3b stage4b stage5b stage6b stage7b stage8b stage9b stage10b stage11b stage12b stage13b stage14b stage15b stage16b stage17b stage18b] [up0drive up1drive up2drive up3drive up4drive up5drive up6drive up7drive up8drive up9drive up10drive up11drive up12drive up13drive up14drive up15drive up16drive up17drive dn17drive upb0drive upb1drive upb2drive upb3drive upb4drive upb5drive upb6drive upb7drive upb8drive upb9drive upb10drive upb11drive upb12drive upb13drive upb14drive upb15drive upb16drive upb17drive dnb17drive] levels
 .model levels dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
 
-* output cells of the logic, about 1 kohm
+* output cells of the logic, about 1 kohm, each control and its complement from one register
 Rup0 up0drive up0 1k
 Rup1 up1drive up1 1k
 Rup2 up2drive up2 1k
@@ -95,15 +95,37 @@ Rup15 up15drive up15 1k
 Rup16 up16drive up16 1k
 Rup17 up17drive up17 1k
 Rdn17 dn17drive dn17 1k
+Rupb0 upb0drive upb0 1k
+Rupb1 upb1drive upb1 1k
+Rupb2 upb2drive upb2 1k
+Rupb3 upb3drive upb3 1k
+Rupb4 upb4drive upb4 1k
+Rupb5 upb5drive upb5 1k
+Rupb6 upb6drive upb6 1k
+Rupb7 upb7drive upb7 1k
+Rupb8 upb8drive upb8 1k
+Rupb9 upb9drive upb9 1k
+Rupb10 upb10drive upb10 1k
+Rupb11 upb11drive upb11 1k
+Rupb12 upb12drive upb12 1k
+Rupb13 upb13drive upb13 1k
+Rupb14 upb14drive upb14 1k
+Rupb15 upb15drive upb15 1k
+Rupb16 upb16drive upb16 1k
+Rupb17 upb17drive upb17 1k
+Rdnb17 dnb17drive dnb17 1k
 Vparked parked 0 0
+Vparkedb parkedb 0 {vddd}
 
 Xdac sump sumn vrefp vrefn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi2e
 + up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15 up16 up17
 + parked parked parked parked parked parked parked parked parked parked parked parked parked parked parked parked parked dn17
-+ vdda vddd vssa dac
++ upb0 upb1 upb2 upb3 upb4 upb5 upb6 upb7 upb8 upb9 upb10 upb11 upb12 upb13 upb14 upb15 upb16 upb17
++ parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb dnb17
++ vdda vssa dac
 
 .control
-save v(vddd) v(count) v(phi2) v(phi2e) v(up0) v(xdac.bottom17p) v(xdac.bottom17n) i(Vddd) i(Vdda)
+save v(vddd) v(count) v(phi2) v(phi2e) v(up0) v(upb0) v(xdac.bottom17p) v(xdac.bottom17n) i(Vddd) i(Vdda)
 * Run at the whole-circuit run's reltol, which moves no ratio by more than 1e-5 and takes
 * less than half the time of the block benches' 1e-4.
 option reltol=1e-3
@@ -242,10 +264,11 @@ let unit_spread_pct = 100*sqrt(mean(deviation*deviation)*17/16)
 let unit_mean_error_pct = 100*(mean(ratios) - 1)
 print unit_spread_pct unit_mean_error_pct
 
-* element 0's control moves after phi2e has fallen, as the sequencer's must
+* element 0's controls move after phi2e has fallen, as the sequencer's must
 meas tran phi2e_off when v(phi2e)=0.1*supply fall=1 td=155n
 meas tran control_move when v(up0)=0.5*supply rise=1 td=155n
-let control_after_phi2e_ns = (control_move - phi2e_off)*1e9
+meas tran complement_move when v(upb0)=0.5*supply fall=1 td=155n
+let control_after_phi2e_ns = (min(control_move, complement_move) - phi2e_off)*1e9
 print control_after_phi2e_ns
 
 * time the reference's bottom plates to 0.01% of the rails from phi2 rising

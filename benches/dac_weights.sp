@@ -27,7 +27,7 @@ Vphi2 phi2 0 {vddd}
 Vphi2b phi2b 0 0
 Vphi2e phi2e 0 {vddd}
 
-* every element parked until the analyses below set one at up
+* every element parked until the analyses below set one at up, with its complement
 Eup0 up0 0 vddd 0 0
 Eup1 up1 0 vddd 0 0
 Eup2 up2 0 vddd 0 0
@@ -46,67 +46,123 @@ Eup14 up14 0 vddd 0 0
 Eup15 up15 0 vddd 0 0
 Eup16 up16 0 vddd 0 0
 Eup17 up17 0 vddd 0 0
+Eupb0 upb0 0 vddd 0 1
+Eupb1 upb1 0 vddd 0 1
+Eupb2 upb2 0 vddd 0 1
+Eupb3 upb3 0 vddd 0 1
+Eupb4 upb4 0 vddd 0 1
+Eupb5 upb5 0 vddd 0 1
+Eupb6 upb6 0 vddd 0 1
+Eupb7 upb7 0 vddd 0 1
+Eupb8 upb8 0 vddd 0 1
+Eupb9 upb9 0 vddd 0 1
+Eupb10 upb10 0 vddd 0 1
+Eupb11 upb11 0 vddd 0 1
+Eupb12 upb12 0 vddd 0 1
+Eupb13 upb13 0 vddd 0 1
+Eupb14 upb14 0 vddd 0 1
+Eupb15 upb15 0 vddd 0 1
+Eupb16 upb16 0 vddd 0 1
+Eupb17 upb17 0 vddd 0 1
 Vparked parked 0 0
+Vparkedb parkedb 0 {vddd}
 
 Xdac sump sumn vrefp vrefn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi2e
 + up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15 up16 up17
 + parked parked parked parked parked parked parked parked parked parked parked parked parked parked parked parked parked parked
-+ vdda vddd vssa dac
++ upb0 upb1 upb2 upb3 upb4 upb5 upb6 upb7 upb8 upb9 upb10 upb11 upb12 upb13 upb14 upb15 upb16 upb17
++ parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb
++ vdda vssa dac
 
 .control
 * set one element at up at a time and take its charge per volt of reference from the ac current
 alter @eup0[gain] = 1
+alter @eupb0[gain] = 0
 ac lin 1 100k 100k
 alter @eup0[gain] = 0
+alter @eupb0[gain] = 1
 alter @eup1[gain] = 1
+alter @eupb1[gain] = 0
 ac lin 1 100k 100k
 alter @eup1[gain] = 0
+alter @eupb1[gain] = 1
 alter @eup2[gain] = 1
+alter @eupb2[gain] = 0
 ac lin 1 100k 100k
 alter @eup2[gain] = 0
+alter @eupb2[gain] = 1
 alter @eup3[gain] = 1
+alter @eupb3[gain] = 0
 ac lin 1 100k 100k
 alter @eup3[gain] = 0
+alter @eupb3[gain] = 1
 alter @eup4[gain] = 1
+alter @eupb4[gain] = 0
 ac lin 1 100k 100k
 alter @eup4[gain] = 0
+alter @eupb4[gain] = 1
 alter @eup5[gain] = 1
+alter @eupb5[gain] = 0
 ac lin 1 100k 100k
 alter @eup5[gain] = 0
+alter @eupb5[gain] = 1
 alter @eup6[gain] = 1
+alter @eupb6[gain] = 0
 ac lin 1 100k 100k
 alter @eup6[gain] = 0
+alter @eupb6[gain] = 1
 alter @eup7[gain] = 1
+alter @eupb7[gain] = 0
 ac lin 1 100k 100k
 alter @eup7[gain] = 0
+alter @eupb7[gain] = 1
 alter @eup8[gain] = 1
+alter @eupb8[gain] = 0
 ac lin 1 100k 100k
 alter @eup8[gain] = 0
+alter @eupb8[gain] = 1
 alter @eup9[gain] = 1
+alter @eupb9[gain] = 0
 ac lin 1 100k 100k
 alter @eup9[gain] = 0
+alter @eupb9[gain] = 1
 alter @eup10[gain] = 1
+alter @eupb10[gain] = 0
 ac lin 1 100k 100k
 alter @eup10[gain] = 0
+alter @eupb10[gain] = 1
 alter @eup11[gain] = 1
+alter @eupb11[gain] = 0
 ac lin 1 100k 100k
 alter @eup11[gain] = 0
+alter @eupb11[gain] = 1
 alter @eup12[gain] = 1
+alter @eupb12[gain] = 0
 ac lin 1 100k 100k
 alter @eup12[gain] = 0
+alter @eupb12[gain] = 1
 alter @eup13[gain] = 1
+alter @eupb13[gain] = 0
 ac lin 1 100k 100k
 alter @eup13[gain] = 0
+alter @eupb13[gain] = 1
 alter @eup14[gain] = 1
+alter @eupb14[gain] = 0
 ac lin 1 100k 100k
 alter @eup14[gain] = 0
+alter @eupb14[gain] = 1
 alter @eup15[gain] = 1
+alter @eupb15[gain] = 0
 ac lin 1 100k 100k
 alter @eup15[gain] = 0
+alter @eupb15[gain] = 1
 alter @eup16[gain] = 1
+alter @eupb16[gain] = 0
 ac lin 1 100k 100k
 alter @eup16[gain] = 0
+alter @eupb16[gain] = 1
 alter @eup17[gain] = 1
+alter @eupb17[gain] = 0
 ac lin 1 100k 100k
 
 * charge per volt of reference from each analysis
