@@ -125,6 +125,8 @@ def control_vectors(stimulus, codes, chops, units, vddd=1.2):
     for k in range(bench.loop.ELEMENTS):
         vectors[f"v(up{k})"] = vddd * (states[cycle, k] > 0)
         vectors[f"v(dn{k})"] = vddd * (states[cycle, k] < 0)
+        vectors[f"v(upb{k})"] = vddd - vectors[f"v(up{k})"]
+        vectors[f"v(dnb{k})"] = vddd - vectors[f"v(dn{k})"]
     return vectors
 
 
@@ -139,7 +141,27 @@ def test_control_errors_find_a_stuck_element():
     held = (vectors["time"] > stimulus.edge(6)) & (vectors["time"] < stimulus.edge(8))
     vectors["v(up8)"] = np.where(held, 1.2, vectors["v(up8)"])
     vectors["v(dn8)"] = np.where(held, 0.0, vectors["v(dn8)"])
+    vectors["v(upb8)"] = np.where(held, 0.0, vectors["v(upb8)"])
+    vectors["v(dnb8)"] = np.where(held, 1.2, vectors["v(dnb8)"])
     assert bench.control_errors(vectors, stimulus, codes, units, chops, 1.2) == [6, 7]
+
+
+def test_control_errors_find_a_stuck_complement():
+    """A complement that fails to follow its control is caught while the control itself is right."""
+    stimulus = bench.Stimulus(12, 50e-9)
+    codes = np.array([8, 9, 7, 6, 8, 10, 3, 4, 8, 8, 7, 12])
+    chops = np.arange(12) % 2
+    units = np.zeros(12, int)
+    vectors = control_vectors(stimulus, codes, chops, units)
+    # the reference's dn complement stuck high, which matters only where chop asks for dn
+    vectors["v(dnb17)"] = np.full_like(vectors["time"], 1.2)
+    assert bench.control_errors(vectors, stimulus, codes, units, chops, 1.2) == [1, 3, 5, 7, 9, 11]
+    # element 2's up complement held high in cycle 4 only, where up is high
+    vectors = control_vectors(stimulus, codes, chops, units)
+    late = (vectors["time"] > stimulus.edge(4) + 8e-9) & (vectors["time"] < stimulus.edge(5) + 8e-9)
+    assert np.all(vectors["v(up2)"][late] > 0.6)
+    vectors["v(upb2)"] = np.where(late, 1.2, vectors["v(upb2)"])
+    assert bench.control_errors(vectors, stimulus, codes, units, chops, 1.2) == [4]
 
 
 def test_resonator_pole_recovers_k_in_both_directions():

@@ -29,6 +29,7 @@ CAL_START = SETTLE - 1
 HOLDOFF = 2
 FIRST_SAMPLE = CAL_START + HOLDOFF
 STATE_NODES = ("i1p", "i1n", "i2p", "i2n", "rp", "rn")
+CONTROLS = ("up", "dn", "upb", "dnb")
 # The whole circuit at the block benches' reltol runs about 80 s a cycle, too slow for CI, so it
 # runs with these settings; vernotch/solver_check.py holds them against an exact run. KLU solves
 # the same matrix as ngspice's default sparse solver about 15% faster here.
@@ -97,9 +98,8 @@ def deck(stimulus, vdd, vddd, header, netlist, raw):
     therm = " ".join(f"t{k}" for k in range(15))
     therm_down = " ".join(f"t{k}" for k in reversed(range(15)))
     handover = "\n".join(f"aflop{k} d_raw_t{k} d_handover NULL NULL d_t{k} NULL handover_flop" for k in range(15))
-    up = " ".join(f"up{k}" for k in range(18))
-    down = " ".join(f"dn{k}" for k in range(18))
-    outputs = [*(f"up{k}" for k in reversed(range(18))), *(f"dn{k}" for k in reversed(range(18))), "chop",
+    controls = " ".join(f"{name}{k}" for name in CONTROLS for k in range(18))
+    outputs = [*(f"{name}{k}" for name in CONTROLS for k in reversed(range(18))), "chop",
                *(f"unit{k}" for k in reversed(range(5))), *(f"table{k}" for k in reversed(range(20))),
                *(f"index{k}" for k in reversed(range(5))), "table_valid"]
     breakpoints = " ".join(["0 0"] + [f"{(2 + 0.5 * k) * 1e-9:.4g} {(k % 2) * 1e-3:g}" for k in range(15)] +
@@ -146,7 +146,7 @@ vreset rst_n 0 pwl(0 0 {release:.6g} 0 {release + 200e-12:.6g} {vddd})
 vcalibrate cal_en 0 pwl(0 0 {enable:.6g} 0 {enable + 200e-12:.6g} {vddd})
 vmode osr32 0 0
 
-xdut vdda vddd 0 inp inn vrefp vrefn vcm clk osr32 phi1 {therm} {up} {down} vernotch
+xdut vdda vddd 0 inp inn vrefp vrefn vcm clk osr32 phi1 {therm} {controls} vernotch
 
 * sequencer through Verilator behind bridges, clocked by phi1
 ainputs [phi1 rst_n cal_en {therm_down}] [d_clk d_rst_n d_cal_en {" ".join("d_raw_" + n for n in therm_down.split())}] to_logic
@@ -221,12 +221,17 @@ def flash_inputs(vectors, vddd):
 
 
 def control_errors(vectors, stimulus, codes, units, chops, vddd):
-    """Cycles whose DAC controls in phi2 differ from the ring mapping of that cycle's code."""
+    """Cycles whose DAC controls in phi2 differ from the ring mapping of that cycle's code, or whose
+    complements are not the inverse of the controls."""
     instants = stimulus.edge(np.arange(1, stimulus.cycles) + 1) - stimulus.period / 4
-    states = np.column_stack([levels(vectors, instants, f"up{k}", vddd) - levels(vectors, instants, f"dn{k}", vddd)
-                              for k in range(loop.ELEMENTS)])
-    return [cycle for cycle, held in zip(range(1, stimulus.cycles), states)
-            if not np.array_equal(held, loop.element_states(codes[cycle], units[cycle], chops[cycle]))]
+
+    def read(name):
+        return np.column_stack([levels(vectors, instants, f"{name}{k}", vddd) for k in range(loop.ELEMENTS)])
+
+    up, down, up_b, down_b = (read(name) for name in CONTROLS)
+    complementary = np.all((up + up_b == 1) & (down + down_b == 1), axis=1)
+    return [cycle for cycle, held, inverse in zip(range(1, stimulus.cycles), up - down, complementary)
+            if not inverse or not np.array_equal(held, loop.element_states(codes[cycle], units[cycle], chops[cycle]))]
 
 
 def resonator_pole(vectors, stimulus, first):
