@@ -15,8 +15,8 @@ XTVN tn phi1e vcmi vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 * charge transfer, bottom plates to vcm
 * Taking each bottom plate to vcm, rather than shorting the two together, gives the
 * summing nodes a common-mode path in phi2.
-XTSP tp phi2e sump vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pole well above the loop bandwidth
-XTSN tn phi2e sumn vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pole well above the loop bandwidth
+XTSP tp phi2 sump vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pole well above the loop bandwidth, opens after the caps split
+XTSN tn phi2 sumn vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XTSP
 XVNP bp phi2 vcm vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ in the transfer path, sized at ss_cold
 XVPP bp phi2b vcm vcm sg13_lv_pmos w=40u l=0.13u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u $ well on vcm
 XVNN bn phi2 vcm vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ in the transfer path, sized at ss_cold
@@ -28,18 +28,22 @@ XCIP ap bp2 cap_cmim w=11.5u l=11.5u $ 200 fF, b = 2
 XCIN an bn2 cap_cmim w=11.5u l=11.5u $ 200 fF, b = 2
 
 * orientation switches
+* The summing-node side opens on the early phases and the output side on the late ones. The
+* caps then leave the summing nodes before the output-side gates and the summation's tracking
+* gates inject their signal-dependent charge, which would otherwise move the summing nodes apart
+* and carry the difference across to the other side when the caps swap.
 XKAp ap keep sump vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ in the loop, well below the cap impedance
 XFAp ap flip sumn vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ in the loop, well below the cap impedance
 XKAn an keep sumn vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ in the loop, well below the cap impedance
 XFAn an flip sump vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ in the loop, well below the cap impedance
-XKBNp bp2 keep outp vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ output swing needs both types
-XKBPp bp2 keepb outp bp2 sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on the plate, no body effect
-XFBNp bp2 flip outn vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ output swing needs both types
-XFBPp bp2 flipb outn bp2 sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on the plate, no body effect
-XKBNn bn2 keep outn vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ output swing needs both types
-XKBPn bn2 keepb outn bn2 sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on the plate, no body effect
-XFBNn bn2 flip outp vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ output swing needs both types
-XFBPn bn2 flipb outp bn2 sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on the plate, no body effect
+XKBNp bp2 keepl outp vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ output swing needs both types
+XKBPp bp2 keeplb outp bp2 sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on the plate, no body effect
+XFBNp bp2 flipl outn vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ output swing needs both types
+XFBPp bp2 fliplb outn bp2 sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on the plate, no body effect
+XKBNn bn2 keepl outn vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ output swing needs both types
+XKBPn bn2 keeplb outn bn2 sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on the plate, no body effect
+XFBNn bn2 flipl outp vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ output swing needs both types
+XFBPn bn2 fliplb outp bn2 sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on the plate, no body effect
 
 * orientation state, a master open in phi2 and a slave open in phi1
 * The latches are clocked by the two non-overlapping phases, so a change can't race
@@ -63,8 +67,8 @@ XMKP m mb vdda vdda sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u 
 XYKN y yb vssa vssa sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds y through phi2 and the operating point
 XYKP y yb vdda vdda sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds y through phi2 and the operating point
 
-* connect only while a phase is high, never in the gap
-* keep = phi1 and m or phi2 and y
+* early controls for the summing-node side, high only while a phase is high
+* keep = phi1e and m or phi2e and y
 XKO1N keep phi1b ko1 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pull-down through either input of each pair
 XKO2N keep mb ko1 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as above
 XKO3N ko1 phi2b vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as above
@@ -73,7 +77,7 @@ XKO1P ko2 phi1b vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 XKO2P keep mb ko2 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pull-up
 XKO3P ko3 phi2b vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pull-up
 XKO4P keep yb ko3 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pull-up
-* flip = phi1 and mb or phi2 and yb
+* flip = phi1e and mb or phi2e and yb
 XFO1N flip phi1b fo1 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pull-down through either input of each pair
 XFO2N flip m fo1 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as above
 XFO3N fo1 phi2b vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as above
@@ -82,11 +86,29 @@ XFO1P fo2 phi1b vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 XFO2P flip m fo2 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pull-up
 XFO3P fo3 phi2b vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pull-up
 XFO4P flip y fo3 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pull-up
-* complements for the output-side gates
-XKIN keepb keep vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum
-XKIP keepb keep vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-XFIN flipb flip vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum
-XFIP flipb flip vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+* late controls for the output side
+* keepl = phi1 and m or phi2 and y
+XLK1N keeplb phi1 lk1 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the early gates
+XLK2N lk1 m vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLK3N keeplb phi2 lk2 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLK4N lk2 y vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLK1P lk3 phi1 vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLK2P lk3 m vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLK3P keeplb phi2 lk3 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLK4P keeplb y lk3 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLKIN keepl keeplb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum
+XLKIP keepl keeplb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+* flipl = phi1 and mb or phi2 and yb
+XLF1N fliplb phi1 lf1 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLF2N lf1 mb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLF3N fliplb phi2 lf2 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLF4N lf2 yb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLF1P lf3 phi1 vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLF2P lf3 mb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLF3P fliplb phi2 lf3 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLF4P fliplb yb lf3 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLFIN flipl fliplb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XLFIP flipl fliplb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * amplifier, summing node sump on the inverting input
 XOTA sumn sump outp outn vcm phi1 phi1b phi2 phi2b ib vdda vssa ota2

@@ -338,3 +338,43 @@ differ from the ring mapping of the code, which is how the next two failures wer
 the flip-flops and a three-level input bridge, an unknown level at power-up left the lower
 comparators' inputs unknown for the whole ss_cold run (the input bridge now has one threshold),
 and with the 0.3 ns delay a ss_cold run still lost two falls in cycle 15.
+
+DAC bottom plates parked through the rails
+------------------------------------------
+
+To save the 72 per-element vcm gates, each bottom plate was taken to vcm in phi1 through its own
+reference switch and the rail parked on vcm. At ss_cold that switch has about 0.53 V of gate drive
+at vcm (a 10 um NMOS is about 24 kohm). When an element's controls hand over late in phi1, both
+gates on a plate move the same way and their overlap kicks the plate by 67 to 113 mV, which the
+weak switch drains at about 4 mV/ns whatever its width. With the hand-over 13.4 ns into phi1,
+a swapped element was still 12% to 19% of a unit off when phi1e fell, against 0.15% with the vcm
+gates. Switches of 2 to 20 um with rail park gates of 40 to 200 um did not help, so every plate
+keeps its vcm transmission gate. A single 12 um NMOS vcm gate per plate settled the hand-over
+better (0.03%) but pulled a plate down from vrefp too slowly at ss_cold (charge_down_ratio
+-1.00185 against -1.00010), which would bias the element swapped at every phi1 edge and with it
+the calibration, so it was not kept either. The DAC lost its 72 control inverters instead: the
+sequencer drives the complement of every control.
+
+Resonator inverting with a gain above one
+-----------------------------------------
+
+In the whole circuit the resonator's output after each swap was -1.024 times its value before
+it at tt and -1.040 at ss_cold, which put the noise transfer at fs/2 at about four times that
+excess and read every table entry high (cal_ratio 1.33 at ss_cold). Comparing the caps'
+voltages cycle by cycle showed that the whole error came while keep fell at the end of phi2.
+The output-side NMOS gates, which sit at the output voltage, turned off first and injected a
+charge that depends on the output, and the summation's tracking gates on the resonator's output
+opened with phi2b at the same moment. With the loop still closed, both moved the two summing
+nodes apart by about 3% of the output (sump minus sumn 5 mV for 0.17 V out) at the instant the
+caps left them. The charge held on each summing node (the OTA's gate and the switch junctions)
+then joined the other side's cap when the caps came back swapped. Integrator 2, whose cap never
+swaps, fits a pole of 1.000 on the same run.
+
+The summing-node side of the swap switches now opens on the early phases and the output side on
+the late ones, so the caps leave the summing nodes before any signal-dependent charge arrives,
+and the sampling cap's top-plate switch opens on phi2, after the caps have left. This costs 16
+devices (two AOI gates and their inverters in place of two inverters). Opening the output side
+late alone overshot to 0.989 at tt, because the sampling cap's top-plate switch, still on phi2e,
+kicked the loop before the split, and opening the sampling cap's bottom plates late as well gave
+0.990. Series switches gated by phi1e and phi2e directly on the summing-node side moved charge
+between the plates through their middle nodes and gave 0.976 and 0.982.
