@@ -378,3 +378,13 @@ late alone overshot to 0.989 at tt, because the sampling cap's top-plate switch,
 kicked the loop before the split, and opening the sampling cap's bottom plates late as well gave
 0.990. Series switches gated by phi1e and phi2e directly on the summing-node side moved charge
 between the plates through their middle nodes and gave 0.976 and 0.982.
+
+Comparator offset with one reset device
+---------------------------------------
+
+To cut the whole-circuit run time, the comparator's four reset devices were replaced by one
+device between x and y, and its hold latch lost its two NMOS keepers (14 devices in place of 19).
+x and y then rest near the NMOS threshold and dp and dn near 0.5 V, so the latch weighs more in
+the decision, and the offset at w over 30 samples rose from 5.0 to 6.25 mV at tt, against 6 mV.
+A wider latch (24u/0.25u PMOS, 8u/1u NMOS) brought it to 5.6 mV, which leaves little margin, so
+the 19-device comparator was kept.

@@ -87,7 +87,7 @@ in ``signoff/pending``.
        minutes a corner.
      - 16 settling cycles; a 10-cycle run is timed first; corners run side by side.
      - The modulator bench prints ``seconds_per_cycle``; the timing run is recorded in
-       ``doc/runtime.rst``.
+       "Run time of the whole-circuit bench".
    * - DR11
      - moderate
      - Over 256 cycles the ideal loop's in-band SNDR scatters from 47 to 73 dB with the tone's
@@ -102,7 +102,7 @@ in ``signoff/pending``.
      - Named as a crossing to run before the corners close. The bias now holds the OTA pairs'
        gm rather than a resistor's, so its current spreads 2.35 times over the corners, not 2.7.
      - ``make crossings`` (``vernotch/crossings.py``) runs the block benches at that crossing
-       and at the other two; the results are in ``doc/crossings.rst``.
+       and at the other two; the results are in "Crossings of the specification's ranges".
 
 Second review of the plan
 -------------------------
@@ -258,7 +258,7 @@ Each was run on a block bench that fails on the earlier design, and is now a row
 Review of the architecture changes
 ----------------------------------
 
-The changes listed in ``plan_changes.rst`` (the sequencer clocked by phi1, the new bias, the
+The changes listed in "Changes to the plan" (the sequencer clocked by phi1, the new bias, the
 cascoded OTAs, the integrators' common-mode paths and the resonator's latch pair, the summation
 and flash common mode, the clock generator, the DAC drivers and the whole-circuit bench's
 breakpoints) were reviewed against the specification by working cases on the netlists, with
@@ -283,12 +283,21 @@ block runs and whole-circuit runs of up to 275 cycles.
        1.022 to 1.033. The block bench reads 1.008 at tt and misses most of it. The error grows
        during phi1, scales as 1/C (1.015 with both caps doubled) and falls to 1.010 at ff_hot
        with the summation's R inputs on an ideal vcm.
-     - Not found yet. Keeping the caps on the amplifier until phi2 falls made it worse on the
-       block (1.065 at ff_hot against 1.029), as did separate early and late controls for the
-       summing-node and output sides (1.047 at tt, 1.070 at ff_hot) and opening the
-       summation's R-branch switches with phi2e (1.036 at ff_hot, and integrator_transfer
-       0.89%).
-     - Row resonator_pole on the whole-circuit bench, 0.99 to 1.01; on the pending list.
+     - Found in a whole-circuit run that saved the resonator's nodes: the summing nodes moved
+       apart by about 3% of the output while the caps left them at the end of phi2, because the
+       output-side gates and the summation's tracking gates injected signal-dependent charge
+       first, and each summing node's own charge then joined the other side's cap. The
+       summing-node side now opens on the early phases, the output side on the late ones, and
+       the sampling cap's top plate on phi2. 40-cycle runs give an inversion of 0.994 (tt),
+       0.995 (ss_cold), 0.999 (ss_hot) and 1.008 (ff_hot), with the phi2 transfer 0.999 to
+       1.000. The growth during phi1 was the amplifier settling after the swap. Three earlier
+       timing changes had made it worse: keeping the caps on the amplifier until phi2 falls
+       (1.065 at ff_hot on the block, against 1.029), a first version of separate early and late
+       controls for the two sides (1.047 at tt, 1.070 at ff_hot), and opening the summation's R-branch switches with phi2e (1.036 at ff_hot, and
+       integrator_transfer 0.89%). Since then, opening only the output side late gave 0.989 at
+       tt, and two variants with series switches on the summing-node side gave 0.976 and 0.982.
+     - Row resonator_pole on the whole-circuit bench, 0.99 to 1.01, and resonator_swap on the
+       block.
    * - A2
      - moderate
      - ota1's loop had 56 degrees at ff_hot in fast mode, against 60, once measured alone.
@@ -300,15 +309,27 @@ block runs and whole-circuit runs of up to 275 cycles.
        6 s that CI on two cores allows. The strobe-window breakpoints cost 9% of the iterations
        and end 9 ns after the edge, while at ss_cold the comparator outputs pass mid-rail 9.2
        to 10.6 ns after it; a 24-cycle ss_cold run without them finished with the same codes.
-     - Open. The cost is recorded in ``runtime.rst``; a cheaper whole circuit needs fewer
-       devices and edges.
+     - Open. The DAC takes each control's complement from the logic (72 devices fewer, about
+       11% of the time). Looser truncation tolerances passed the 10-cycle solver check and cut
+       the Newton iterations by up to 35%, but stopped 275-cycle runs or lost a co-simulation
+       event; the attempts are in "Run time of the whole-circuit bench".
      - The bench's seconds_per_cycle, timepoints_per_cycle and iterations_per_cycle.
    * - A4
      - minor
      - The datasheet lacked table_index and phi1, the plan changes named a 27-bit status word,
        the crossings record was missing, and the pending list still named rows that pass.
      - Documents brought up to date.
-     - This record and ``crossings.rst``.
+     - This record and "Crossings of the specification's ranges".
+   * - A5
+     - minor
+     - Found while trying to remove the DAC's vcm gates: at ss_cold a control hand-over late in
+       phi1 kicks a bottom plate through the switch overlaps, and the vcm gate leaves 0.15% of
+       a unit of charge per swapped element (13.4 ns into phi1; under 1 ppm at tt). The error
+       follows the code step, so it adds distortion of about 0.15% of an LSB per element
+       moved, and the DAC charge bench, which moves its controls 0.3 ns into phi1, doesn't see
+       it.
+     - Not changed. The vcm gates stay as transmission gates sized at ss_cold.
+     - Not covered by a row; for the model.
 
 No fault was found in the sequencer's clocking (the element controls move about 0.4 ns into
 phi1, at least 0.97 ns after phi2e has fallen, and the registered code has 2.6 ns of hold), the

@@ -1,7 +1,7 @@
 Changes to the plan
 ===================
 
-The design follows the plan as fixed by the design review (see ``design_review.rst``). The
+The design follows the plan as fixed by the design review (see "Design review"). The
 changes below were made for a design or verification reason, which each one states.
 
 Sequencer in d_cosim through Verilator, not Icarus
@@ -19,9 +19,9 @@ with Verilator (``vernotch/cosim.py``). The sequencer's own bench and reset test
 Icarus.
 
 Both shims keep a port's bits in one 32-bit word, so the d_cosim wrapper
-(``benches/sequencer_cosim.sv``) has one 18-bit input vector and three output vectors of 18, 18
-and 32 bits (the last holds chop, the unit under test, the table word, its index and
-table_valid), where the tool notes advise one of each. A 63-bit output vector hung the Icarus
+(``benches/sequencer_cosim.sv``) has one 18-bit input vector and five output vectors: the
+controls and their complements (18 bits each) and a 32-bit word that holds chop, the unit under
+test, the table word, its index and table_valid, where the tool notes advise one of each. A 63-bit output vector hung the Icarus
 shim in an endless loop.
 
 d_cosim hands queued input changes to the model once a timestep has been accepted. When the
@@ -54,6 +54,16 @@ tt, which would put one corner's 275 cycles past six hours of CPU time. At relto
 tt run stopped with a timestep too small at 632 ns, so the bench also gives every node 10 Gohm to
 ground (rshunt, a 5 ms time constant on the 5 pF held summation node) and allows 40 iterations a
 timepoint (itl4).
+
+Resonator swap switches on two timings
+--------------------------------------
+
+The plan reconnects the resonator's integrating caps inverted in phi1 through one set of
+switches. The summing-node side of those switches now opens on the early phases and the output
+side on the late ones, and the sampling cap's top-plate switch opens on phi2, so the caps leave
+the summing nodes before any signal-dependent charge reaches them. With one timing for both
+sides the resonator inverted with a gain of 1.024 at tt and 1.040 at ss_cold (see the
+design-failure notes).
 
 Sequencer clocked by phi1
 -------------------------
@@ -122,9 +132,13 @@ complement of phi2 must not use phi2b (see the resonator note).
 DAC drivers
 -----------
 
-The NMOS reference switches of each element take up and dn straight from the logic's output
-cells, and one inverter per control drives the PMOS switches. The plan's buffer chains (144 of
-298 devices) are gone, which removed their timepoints from every cycle.
+The reference switches of each element take their controls straight from the logic's output
+cells: the NMOS switches take up and dn, and the PMOS switches take their complements upb and
+dnb, which the sequencer drives as outputs of their own (element_up_n and element_down_n). The
+plan's buffer chains (144 of 298 devices) and then the per-control inverters (72 devices) are
+gone, which removed their devices and timepoints from every cycle. The two polarities come from
+separate output cells and can be skewed in silicon, which is harmless because the controls move
+in phi1 while both rails sit on vcm.
 
 Breakpoints across the strobe
 -----------------------------

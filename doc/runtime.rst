@@ -75,6 +75,24 @@ noted).
      - 55
      - 1188
      - 9.3 s
+   * - As above, 40 cycles, beside the next row
+     - 848
+     - 268
+     - 55
+     - 1188
+     - 9.2 s
+   * - DAC controls' complements from the logic, 40 cycles
+     - 776
+     - 267
+     - 53
+     - 1166
+     - 8.2 s
+   * - 14-device comparators (not kept), 40 cycles, beside the same design with 19
+     - 773
+     - 268
+     - 51
+     - 1166
+     - 8.1 s (9.1 s)
 
 In the first cut, the rising clock edge took 81 timepoints, the strobe 29 and the falling edge 77,
 and the rest of the cycle one a nanosecond (the bench's 1 ns maximum step). With ideal phases
@@ -82,6 +100,13 @@ the edges took 58, 37 and 53, and the rejected timepoints fell from 83 to 27, so
 excess came from the clock generator's chains of delayed edges. The reworked clock generator has
 38 devices in place of 100, the DAC 226 in place of 298 (no buffer chains), and the flash 300 in
 place of 405.
+
+The DAC now takes each control's complement from the sequencer in place of one inverter per
+control, which saved 72 devices and 11% of the time. Parking the bottom plates on vcm through
+their reference switches and the rails, which would have saved another 72, left a swapped
+element up to 19% of a unit off at ss_cold (see the design-failure notes). Comparators of 14
+devices saved another 11%, but their offset at w rose from 5.0 to 5.6 mV against the 6 mV
+limit, so they were not kept.
 
 Solver settings
 ---------------
@@ -97,6 +122,16 @@ the two-latch resonator and before ota1's last compensation change, it printed 0
 the 0.5 mV allowed. The same check with a 2 ns maximum step printed 0.068 mV, but saved only 6%
 of the timepoints and 2% of the Newton iterations (256 accepted and 1179 iterations a cycle
 against 271 and 1205 in the same 10-cycle runs), so the bench keeps its 1 ns step.
+
+A looser truncation tolerance passed the solver check but not the long runs. In 10-cycle runs
+at tt on the design before the resonator's two timings, xtrtol 14, 28 and 50 gave 228, 193 and
+174 accepted timepoints and 1016, 846 and 800 iterations a cycle, against 275 and 1224 at 7, and
+moved the flash input by 0.033, 0.134 and 0.335 mV. With xtrtol 28 the whole design took 5.6 to
+6.2 s a cycle in 40-cycle runs at the four corners side by side, but of the four 275-cycle runs
+the tt and ss_hot ones stopped with a timestep too small 26.0 and 26.4 ns after a rising edge
+(cycles 101 and 123, while phi2 rises), the ss_cold one lost a co-simulation event in cycle 154,
+and only ff_hot finished (5.1 s a cycle). With xtrtol 14 the tt run stopped 1.07 ns after the
+rising edge of cycle 55. The bench therefore keeps xtrtol 7.
 
 The bench asks ngspice for KLU in place of its default sparse solver. Both solve the same
 matrix, and in two 10-cycle runs started together at tt KLU took 10.5 s a cycle against 12.3 s

@@ -33,7 +33,7 @@ CONTROLS = ("up", "dn", "upb", "dnb")
 # The whole circuit at the block benches' reltol runs about 80 s a cycle, too slow for CI, so it
 # runs with these settings; vernotch/solver_check.py holds them against an exact run. KLU solves
 # the same matrix as ngspice's default sparse solver about 15% faster here.
-SOLVER = os.environ.get("VERNOTCH_SOLVER", "reltol=1e-3 xtrtol=28 rshunt=1e10 itl4=40 klu")
+SOLVER = os.environ.get("VERNOTCH_SOLVER", "reltol=1e-3 xtrtol=7 rshunt=1e10 itl4=40 klu")
 MAX_STEP = os.environ.get("VERNOTCH_MAX_STEP", "1n")
 STATISTICS = {"timepoints": "Accepted timepoints", "rejected": "Rejected timepoints",
               "iterations": "Transient iterations"}

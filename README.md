@@ -51,7 +51,7 @@ ota1's last compensation change). Rows that are not met or not built yet are in
 
 Mismatch at tt over 30 fixed-seed samples: the comparator's offset at w has a sigma of 5.0 mV
 (limit 6 mV), and unit 0's charge over the reference's a sigma of 0.11% (limit 0.2%). The
-crossings of the ranges are in `doc/crossings.rst`.
+crossings of the ranges are in "Crossings of the specification's ranges" in doc/.
 
 The whole circuit on transistors, with the sequencer in d_cosim, 275 cycles in fast mode, from
 the fresh-clone `.ci/run` of 2026-12-21 on this release's circuits and bench (its `signoff run`
@@ -90,7 +90,7 @@ the pending list. The Python packages (numpy, scipy, pytest) are installed by th
 | `make check` | Builds the sequencer, runs the Python tests (`python3 -m pytest tests`), then `signoff run` on every configuration in `signoff/` |
 | `make corners` | The block benches at every corner |
 | `make mc` | The comparator's offset over 30 mismatch samples |
-| `make crossings` | The block benches at the three crossings of the ranges (`doc/crossings.rst`) |
+| `make crossings` | The block benches at the three crossings of the ranges ("Crossings of the specification's ranges") |
 | `make solver-check` | The whole-circuit bench's solver settings against an exact run over 10 cycles |
 
 CI (`.ci/run`) installs what it needs and calls `make check`.
