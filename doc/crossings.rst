@@ -42,7 +42,9 @@ Results
 
 Every figure below is from the crossing runs of 2026-12-21 on the design with the two-latch
 resonator and ota1's 18-square nulling resistors (``make crossings``; the ota, integrator_step
-and startup benches were run again after ota1's change). Each row holds at every crossing.
+and startup benches were run again after ota1's change, and integrator_step and dac_charge again
+after the resonator's swap switches took two timings and the DAC its complement controls). Each
+row holds at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -68,19 +70,19 @@ and startup benches were run again after ota1's change). Each row holds at every
      - 70.0 / 65.9
      - at least 45
    * - Integrator settling, worst of three (ns)
-     - 11.8
+     - 11.3
      - 12.1
      - 17.0
      - at most 20
    * - Integrator transfer error (%)
-     - 0.29
-     - 0.18
-     - 0.19
+     - 0.14
+     - 0.20
+     - 0.11
      - at most 0.5
    * - Resonator swap on the block
-     - 1.012
-     - 1.008
-     - 1.022
+     - 0.991
+     - 0.997
+     - 1.005
      - 0.9 to 1.1
    * - Start-up common-mode error, osr32 low / high (mV)
      - 5.7 / 29.4
@@ -133,9 +135,9 @@ and startup benches were run again after ota1's change). Each row holds at every
      - 8.5
      - at most 30
    * - DAC controls after phi2e (ns)
-     - 1.87
+     - 1.86
      - 1.45
-     - 1.46
+     - 1.45
      - at least 0
 
 No block stopped working at a crossing, so no case is added to the configuration from these

@@ -93,6 +93,13 @@ noted).
      - 51
      - 1166
      - 8.1 s (9.1 s)
+   * - Complement controls and the resonator's two timings, 275 cycles, four corners side by
+       side (tt)
+     - 792
+     - 263
+     - 54
+     - 1160
+     - 8.0 s
 
 In the first cut, the rising clock edge took 81 timepoints, the strobe 29 and the falling edge 77,
 and the rest of the cycle one a nanosecond (the bench's 1 ns maximum step). With ideal phases
@@ -140,15 +147,15 @@ with the same timepoints and iterations. The solver check with KLU printed 0.038
 Where it stands
 ---------------
 
-The bench does not meet 6 s a cycle. On an idle machine a 40-cycle run at tt takes 9.3 s a
-cycle, because the first cycles after power-up cost the most, and the 275-cycle runs took 7.6 to
-9.4 s a cycle with four of them side by side, so the four corners take about 140 CPU-minutes.
-In the fresh-clone CI run of 2026-12-21 they took 9.4 to 10.1 s a cycle (about 180 CPU-minutes,
-with another run sharing the machine for part of it), and the block benches at every corner
-with the two mismatch rows about 42 CPU-minutes (block runs of the same day, summed). On two
-cores that is about 90 to 110 minutes, close to the 120 that CI is allowed.
-The attempts so far: the 38-device clock generator, the DAC without buffer chains and the
-smaller flash (1081 to 836 devices, 1465 to 1153 iterations a cycle), KLU (about 15%), and a
-2 ns maximum step (2% fewer iterations, not kept). The strobe-window breakpoints cost about 9%
-and keep the run from stopping. The next steps are fewer devices in the flash and the DAC, where
-most of the 848 sit, and breakpoints placed by each corner's strobe.
+The bench does not meet 6 s a cycle. The 275-cycle runs of this release at the four corners,
+side by side on one machine, took 7.4 to 8.1 s a cycle (8.0 s at tt), about 145 CPU-minutes for
+the four, and the block benches at every corner with the two mismatch rows take about 42
+CPU-minutes, so CI needs about 95 to 100 minutes on two cores against the 120 allowed. The
+solver check on this release printed 0.044 mV. The attempts so far: the 38-device clock
+generator, the DAC without buffer chains and the smaller flash (1081 to 836 devices, 1465 to
+1153 iterations a cycle), KLU (about 15%), the DAC's complement controls (11%), a 2 ns maximum
+step (2% fewer iterations, not kept), 14-device comparators (11%, not kept for their offset), and
+truncation tolerances of 14 and 28 (17% and 31% fewer iterations, not kept because long runs
+stopped). Reaching 6 s needs about a quarter fewer device evaluations: fewer separately timed
+edges at the clock edges, where most of the timepoints fall, and a remedy for the non-finite
+Newton iterates that stop a run when the steps grow.

@@ -19,7 +19,7 @@ bias halved.
  u --+--> [integrator1] --I1--+--> [integrator2] --I2--> [summer] --w--> [flash] --therm--> [sequencer]
      |        ^               +--> [resonator]   --R---->    ^              15 comparators      |  |
      |        |               +--------------- I1 -----------+                                  |  |
-     |      [dac] <------------------ element_up / element_down (ring, chop) -----------------+  |
+     |      [dac] <------------------ element controls and complements (ring, chop) ----------+  |
      |     16 units, spare, reference                                 unit table (20-bit words) <-+
   [bias] [clockgen] [bootstrap switches]
 ```
@@ -28,8 +28,8 @@ bias halved.
 
 Every figure is from the schematic (no block is drawn yet) and names the run that made it. The
 block figures come from `signoff sim signoff/vernotch.toml BENCH --corner C` on 2026-12-21, on
-the design of this release (the ota, integrator_step, input_linearity and startup benches after
-ota1's last compensation change). Rows that are not met or not built yet are in
+the design of this release (the ota, integrator_step, startup and DAC benches after the
+resonator's swap switches took two timings and the DAC its complement controls). Rows that are not met or not built yet are in
 `signoff/pending`, with their reasons; CI runs every row again.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
@@ -39,7 +39,7 @@ ota1's last compensation change). Rows that are not met or not built yet are in
 | Common-mode phase margin, worst (deg) | 62.1 | 71.2 | 63.2 | 60.7 | at least 45 |
 | Integrator settling to 0.1%, worst of three (ns) | 14.5 | 17.4 | 18.2 | 11.6 | at most 20 |
 | Integrator transfer against the ideal charge (%) | 0.29 | 0.37 | 0.19 | 0.33 | at most 0.5 |
-| Resonator swap on the block | 1.008 | 1.011 | 1.003 | 1.029 | 0.9 to 1.1 |
+| Resonator swap on the block | 0.994 | 0.995 | 0.997 | 1.006 | 0.9 to 1.1 |
 | Start-up common-mode error, worst of both settings (mV) | 21.2 | 24.7 | 15.7 | 28.4 | at most 50 |
 | Summation weights c1 / c2 (c3 equals c2) | 0.9998 / 0.2506 | 1.0008 / 0.2508 | 1.0002 / 0.2507 | 0.9999 / 0.2507 | within 1% |
 | Flash threshold error, worst of top, middle, bottom (LSB) | 0.008 | 0.039 | 0.102 | 0.039 | within 0.15 |
@@ -47,30 +47,28 @@ ota1's last compensation change). Rows that are not met or not built yet are in
 | Bootstrap on-resistance (ohm) | 89 | 131 | 134 | 76 | at most 300 |
 | Bootstrap device voltage, worst (V) | 1.330 | 1.414 | 1.325 | 1.393 | at most 1.5 |
 | Sampled input, deviation from a line (ppm) | 0.5 | 2.3 | 1.1 | 18.7 | at most 30 |
-| DAC controls after phi2e (ns) | 1.58 | 2.11 | 2.01 | 1.29 | at least 0 |
+| DAC controls after phi2e (ns) | 1.55 | 2.11 | 2.00 | 1.29 | at least 0 |
 
 Mismatch at tt over 30 fixed-seed samples: the comparator's offset at w has a sigma of 5.0 mV
-(limit 6 mV), and unit 0's charge over the reference's a sigma of 0.11% (limit 0.2%). The
+(limit 6 mV), and unit 0's charge over the reference's a sigma of 0.12% (limit 0.2%). The
 crossings of the ranges are in "Crossings of the specification's ranges" in doc/.
 
 The whole circuit on transistors, with the sequencer in d_cosim, 275 cycles in fast mode, from
-the fresh-clone `.ci/run` of 2026-12-21 on this release's circuits and bench (its `signoff run`
-failed only on cal_recovery at ss_cold, which is now on the pending list):
+`signoff sim signoff/vernotch.toml modulator --corner C` on 2026-12-21, on this release's
+circuits and bench, the four corners side by side:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| sndr_db, OSR 16, planted 10% unit error | 59.2 | 47.6 | 68.8 | 60.0 | at least 40 (44 at tt) |
+| sndr_db, OSR 16, planted 10% unit error | 64.9 | 47.8 | 65.9 | 48.0 | at least 40 (44 at tt) |
 | The ideal loop for the same stimulus (dB) | 63.4 | 63.4 | 63.4 | 63.4 | |
-| cal_ratio | 1.088 | **1.329** | 1.010 | 1.093 | 0.8 to 1.2 |
-| Resonator pole k | **1.022** | **1.049** | 1.003 | **1.033** | 0.99 to 1.01 |
-| Power, vdda and vddd (mW) | 3.059 | 1.698 | 2.363 | 4.856 | at most 3.2 at tt |
-| CPU a cycle, four runs side by side (s) | 9.9 | 10.1 | 9.4 | 9.6 | |
+| cal_ratio | 0.965 | 0.994 | 0.993 | 1.014 | 0.8 to 1.2 |
+| Resonator pole k | 0.992 | 0.991 | 0.996 | 1.006 | 0.99 to 1.01 |
+| Power, vdda and vddd (mW) | 3.060 | 1.698 | 2.363 | 4.857 | at most 3.2 at tt |
+| CPU a cycle (s) | **8.0** | 8.1 | 7.4 | 7.6 | 6 at tt |
 
-Figures in bold miss their limit and are on the pending list. Earlier runs of the same circuits
-with the bench's previous hand-over (tt and ff_hot with the flip-flops and a 0.3 ns model delay,
-ss_cold and ss_hot before the flip-flops) gave cal_ratio 1.097, 1.117, 1.010 and 1.088 and
-sndr_db 62.9, 60.2, 68.8 and 59.5, so at ss_cold, where k is largest, the figures move with the
-bench's timing.
+The figure in bold misses its target and is on the pending list. The resonator's pole was 1.022
+at tt and 1.049 at ss_cold in the previous release, which read cal_ratio 1.329 at ss_cold; the
+design-failure notes say what caused it.
 
 The sequencer's power is not in these figures yet (it needs the sequencer's flow). Over 256
 cycles even the ideal loop's SNDR scatters from 47 to 73 dB with the tone's phase, so these are
