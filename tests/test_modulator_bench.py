@@ -130,12 +130,17 @@ def control_vectors(stimulus, codes, chops, units, vddd=1.2):
     return vectors
 
 
-def test_control_errors_find_a_stuck_element():
+def twelve_cycles():
+    """Twelve cycles of codes with chop toggling and element 0 under test, and their controls."""
     stimulus = bench.Stimulus(12, 50e-9)
     codes = np.array([8, 9, 7, 6, 8, 10, 3, 4, 8, 8, 7, 12])
     chops = np.arange(12) % 2
     units = np.zeros(12, int)
-    vectors = control_vectors(stimulus, codes, chops, units)
+    return stimulus, codes, chops, units, control_vectors(stimulus, codes, chops, units)
+
+
+def test_control_errors_find_a_stuck_element():
+    stimulus, codes, chops, units, vectors = twelve_cycles()
     assert bench.control_errors(vectors, stimulus, codes, units, chops, 1.2) == []
     # element 8 (ring position 7) held at plus through cycles 6 and 7, where code 3 and 4 want minus
     held = (vectors["time"] > stimulus.edge(6)) & (vectors["time"] < stimulus.edge(8))
@@ -148,11 +153,7 @@ def test_control_errors_find_a_stuck_element():
 
 def test_control_errors_find_a_stuck_complement():
     """A complement that fails to follow its control is caught while the control itself is right."""
-    stimulus = bench.Stimulus(12, 50e-9)
-    codes = np.array([8, 9, 7, 6, 8, 10, 3, 4, 8, 8, 7, 12])
-    chops = np.arange(12) % 2
-    units = np.zeros(12, int)
-    vectors = control_vectors(stimulus, codes, chops, units)
+    stimulus, codes, chops, units, vectors = twelve_cycles()
     # the reference's dn complement stuck high, which matters only where chop asks for dn
     vectors["v(dnb17)"] = np.full_like(vectors["time"], 1.2)
     assert bench.control_errors(vectors, stimulus, codes, units, chops, 1.2) == [1, 3, 5, 7, 9, 11]
