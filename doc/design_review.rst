@@ -311,10 +311,11 @@ block runs and whole-circuit runs of up to 275 cycles.
        6 s that CI on two cores allows. The strobe-window breakpoints cost 9% of the iterations
        and end 9 ns after the edge, while at ss_cold the comparator outputs pass mid-rail 9.2
        to 10.6 ns after it; a 24-cycle ss_cold run without them finished with the same codes.
-     - Open. The DAC takes each control's complement from the logic (72 devices fewer, about
-       11% of the time). Looser truncation tolerances passed the 10-cycle solver check and cut
-       the Newton iterations by up to 35%, but stopped 275-cycle runs or lost a co-simulation
-       event; the attempts are in "Run time of the whole-circuit bench".
+     - The DAC takes each control's complement from the logic (72 devices fewer, about 11% of
+       the time), and the bench runs at a truncation tolerance of 28 with breakpoints across
+       both clock edges (20% fewer iterations). Without those breakpoints, runs at that
+       tolerance stopped while phi2 rose. The attempts are in "Run time of the whole-circuit
+       bench".
      - The bench's seconds_per_cycle, timepoints_per_cycle and iterations_per_cycle.
    * - A4
      - minor

@@ -48,7 +48,7 @@ conduct while the supplies come up, so the tone starts near zero (phase 0.05 rad
 integrator 1 in range from the first cycle; with the tone at its peak, integrator 1 took 0.58 V of
 kick before the first clock edge and the loop had not recovered after 10 cycles.
 
-The whole-circuit bench runs with reltol 1e-3 and the XSPICE truncation tolerance (xtrtol) at 7,
+The whole-circuit bench runs with reltol 1e-3 and the XSPICE truncation tolerance (xtrtol) at 28,
 against the block benches' reltol 1e-4. At the block benches' settings a cycle took about 80 s at
 tt, which would put one corner's 275 cycles past six hours of CPU time. At reltol 1e-3 alone the
 tt run stopped with a timestep too small at 632 ns, so the bench also gives every node 10 Gohm to
@@ -140,10 +140,12 @@ gone, which removed their devices and timepoints from every cycle. The two polar
 separate output cells and can be skewed in silicon, which is harmless because the controls move
 in phi1 while both rails sit on vcm.
 
-Breakpoints across the strobe
------------------------------
+Breakpoints across the strobe and the clock edges
+-------------------------------------------------
 
 The whole-circuit bench places breakpoints every 0.5 ns from 2 to 9 ns after each rising clock
 edge, so the step stays short while the comparators decide. Without them a Newton iterate went
 non-finite at a strobe and the run stopped (see the design-failure notes). They cost about 9%
-more Newton iterations.
+more Newton iterations. It also places breakpoints every 0.25 ns from 0.25 to 1.75 ns and from
+24.75 to 27.5 ns after each rising edge, across both clock edges, which lets it run with an XSPICE
+truncation tolerance of 28: without them, runs at that tolerance stopped while phi2 rose.

@@ -100,6 +100,13 @@ noted).
      - 54
      - 1160
      - 8.0 s
+   * - As above with xtrtol 28 and breakpoints across both clock edges, 275 cycles, four corners
+       beside eight other runs (tt)
+     - 792
+     - 248
+     - 9
+     - 933
+     - 6.1 s
 
 In the first cut, the rising clock edge took 81 timepoints, the strobe 29 and the falling edge 77,
 and the rest of the cycle one a nanosecond (the bench's 1 ns maximum step). With ideal phases
@@ -138,7 +145,11 @@ moved the flash input by 0.033, 0.134 and 0.335 mV. With xtrtol 28 the whole des
 the tt and ss_hot ones stopped with a timestep too small 26.0 and 26.4 ns after a rising edge
 (cycles 101 and 123, while phi2 rises), the ss_cold one lost a co-simulation event in cycle 154,
 and only ff_hot finished (5.1 s a cycle). With xtrtol 14 the tt run stopped 1.07 ns after the
-rising edge of cycle 55. The bench therefore keeps xtrtol 7.
+rising edge of cycle 55. Each stop fell where a clock edge starts inside a long step, as the
+strobe's stops had before its breakpoints. With breakpoints every 0.25 ns from 0.25 to 1.75 ns
+and from 24.75 to 27.5 ns after each rising edge as well, all four 275-cycle runs at xtrtol 28
+finished, with every control matching the ring mapping, and took 892 to 976 iterations a cycle
+against 1105 to 1195 at xtrtol 7 (20% fewer), so the bench now runs that way.
 
 The bench asks ngspice for KLU in place of its default sparse solver. Both solve the same
 matrix, and in two 10-cycle runs started together at tt KLU took 10.5 s a cycle against 12.3 s

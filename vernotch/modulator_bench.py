@@ -33,8 +33,10 @@ CONTROLS = ("up", "dn", "upb", "dnb")
 # The whole circuit at the block benches' reltol runs about 80 s a cycle, too slow for CI, so it
 # runs with these settings; vernotch/solver_check.py holds them against an exact run. KLU solves
 # the same matrix as ngspice's default sparse solver about 15% faster here.
-SOLVER = os.environ.get("VERNOTCH_SOLVER", "reltol=1e-3 xtrtol=7 rshunt=1e10 itl4=40 klu")
+SOLVER = os.environ.get("VERNOTCH_SOLVER", "reltol=1e-3 xtrtol=28 rshunt=1e10 itl4=40 klu")
 MAX_STEP = os.environ.get("VERNOTCH_MAX_STEP", "1n")
+# step windows after each rising clock edge: first instant, count and spacing, in seconds
+STEP_WINDOWS = ((0.25e-9, 7, 0.25e-9), (2e-9, 15, 0.5e-9), (24.75e-9, 12, 0.25e-9))
 STATISTICS = {"timepoints": "Accepted timepoints", "rejected": "Rejected timepoints",
               "iterations": "Transient iterations"}
 
@@ -102,7 +104,8 @@ def deck(stimulus, vdd, vddd, header, netlist, raw):
     outputs = [*(f"{name}{k}" for name in CONTROLS for k in reversed(range(18))), "chop",
                *(f"unit{k}" for k in reversed(range(5))), *(f"table{k}" for k in reversed(range(20))),
                *(f"index{k}" for k in reversed(range(5))), "table_valid"]
-    breakpoints = " ".join(["0 0"] + [f"{(2 + 0.5 * k) * 1e-9:.4g} {(k % 2) * 1e-3:g}" for k in range(15)] +
+    instants = [start + k * step for start, count, step in STEP_WINDOWS for k in range(count)]
+    breakpoints = " ".join(["0 0"] + [f"{instant:.5g} {(k % 2) * 1e-3:g}" for k, instant in enumerate(instants)] +
                            [f"{period:.6g} 0"])
     release = stimulus.edge(0) + period / 4
     enable = stimulus.edge(CAL_START) + period / 4
@@ -132,11 +135,12 @@ rinp inp_source inp {SOURCE_OHMS}
 vinn_source inn_source 0 sin({INPUT_COMMON_MODE} {half:.6g} {stimulus.frequency:.9g} 0 0 {degrees + 180:.6f})
 rinn inn_source inn {SOURCE_OHMS}
 
-* step breakpoints across the strobe window
+* step breakpoints across the clock edges and the strobe window
 * The kit's PSP model has no Newton limiting, and ngspice starts each retry of a failed step from
-* the failed iterate for such a model, so a comparator that regenerates inside one long step can
-* send the solution to NaN for good. Breakpoints every 0.5 ns from 2 to 9 ns after each rising
-* clock edge keep the steps short wherever the strobe fires.
+* the failed iterate for such a model, so a latch or a clock edge that switches inside one long
+* step can send the solution to NaN for good. Breakpoints every 0.25 ns through both clock edges
+* and every 0.5 ns from 2 to 9 ns after each rising edge keep the steps short wherever that can
+* happen.
 vsteps steps 0 pwl({breakpoints}) r=0 td={stimulus.edge(0) - 100e-12:.6g}
 rsteps steps 0 1meg
 
