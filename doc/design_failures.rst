@@ -377,9 +377,9 @@ devices (two AOI gates and their inverters in place of two inverters). Opening t
 late alone overshot to 0.989 at tt, because the sampling cap's top-plate switch, still on phi2e,
 kicked the loop before the split, and opening the sampling cap's bottom plates late as well gave
 0.990. Series switches gated by phi1e and phi2e directly on the summing-node side moved charge
-between the plates through their middle nodes and gave 0.976 and 0.982. In 275-cycle runs the
-whole circuit now fits a pole of 0.992 (tt), 0.991 (ss_cold), 0.996 (ss_hot) and 1.006
-(ff_hot), and cal_ratio reads 0.965 to 1.014.
+between the plates through their middle nodes and gave 0.976 and 0.982. In the 275-cycle runs of
+the fresh-clone CI run the whole circuit now fits a pole of 0.994 (tt), 0.993 (ss_cold), 0.996
+(ss_hot) and 1.006 (ff_hot), and cal_ratio reads 0.975 to 1.041.
 
 Comparator offset with one reset device
 ---------------------------------------

@@ -290,8 +290,8 @@ block runs and whole-circuit runs of up to 275 cycles.
        summing-node side now opens on the early phases, the output side on the late ones, and
        the sampling cap's top plate on phi2. 40-cycle runs give an inversion of 0.994 (tt),
        0.995 (ss_cold), 0.999 (ss_hot) and 1.008 (ff_hot), with the phi2 transfer 0.999 to
-       1.000; in the 275-cycle runs the fitted pole is 0.992, 0.991, 0.996 and 1.006 and
-       cal_ratio 0.965 to 1.014. The growth during phi1 was the amplifier settling after the
+       1.000; in the 275-cycle runs of the CI run the fitted pole is 0.994, 0.993, 0.996
+       and 1.006 and cal_ratio 0.975 to 1.041. The growth during phi1 was the amplifier settling after the
        swap. Three earlier
        timing changes had made it worse: keeping the caps on the amplifier until phi2 falls
        (1.065 at ff_hot on the block, against 1.029), a first version of separate early and late

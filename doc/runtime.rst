@@ -107,6 +107,12 @@ noted).
      - 9
      - 933
      - 6.1 s
+   * - The same runs in the fresh-clone CI run, four corners side by side (tt)
+     - 792
+     - 248
+     - 9
+     - 933
+     - 4.85 s
 
 In the first cut, the rising clock edge took 81 timepoints, the strobe 29 and the falling edge 77,
 and the rest of the cycle one a nanosecond (the bench's 1 ns maximum step). With ideal phases
@@ -125,7 +131,7 @@ limit, so they were not kept.
 Solver settings
 ---------------
 
-The bench runs with reltol 1e-3, an XSPICE truncation tolerance of 7, 10 Gohm from every node to
+The bench runs with reltol 1e-3, an XSPICE truncation tolerance of 28, 10 Gohm from every node to
 ground, 40 iterations a timepoint and a 1 ns maximum step, against the block benches' reltol
 1e-4. Trapezoidal integration would save a fifth of the iterations, but over the first 10 cycles
 it decided a code 2 LSB away from a run at reltol 1e-4 and a 0.1 ns maximum step, with w within
@@ -137,7 +143,7 @@ the 0.5 mV allowed. The same check with a 2 ns maximum step printed 0.068 mV, bu
 of the timepoints and 2% of the Newton iterations (256 accepted and 1179 iterations a cycle
 against 271 and 1205 in the same 10-cycle runs), so the bench keeps its 1 ns step.
 
-A looser truncation tolerance passed the solver check but not the long runs. In 10-cycle runs
+A looser truncation tolerance passed the solver check, but the long runs needed more breakpoints. In 10-cycle runs
 at tt on the design before the resonator's two timings, xtrtol 14, 28 and 50 gave 228, 193 and
 174 accepted timepoints and 1016, 846 and 800 iterations a cycle, against 275 and 1224 at 7, and
 moved the flash input by 0.033, 0.134 and 0.335 mV. With xtrtol 28 the whole design took 5.6 to
@@ -158,15 +164,14 @@ with the same timepoints and iterations. The solver check with KLU printed 0.038
 Where it stands
 ---------------
 
-The bench does not meet 6 s a cycle. The 275-cycle runs of this release at the four corners,
-side by side on one machine, took 7.4 to 8.1 s a cycle (8.0 s at tt), about 145 CPU-minutes for
-the four, and the block benches at every corner with the two mismatch rows take about 42
-CPU-minutes, so CI needs about 95 to 100 minutes on two cores against the 120 allowed. The
-solver check on this release printed 0.044 mV. The attempts so far: the 38-device clock
-generator, the DAC without buffer chains and the smaller flash (1081 to 836 devices, 1465 to
-1153 iterations a cycle), KLU (about 15%), the DAC's complement controls (11%), a 2 ns maximum
-step (2% fewer iterations, not kept), 14-device comparators (11%, not kept for their offset), and
-truncation tolerances of 14 and 28 (17% and 31% fewer iterations, not kept because long runs
-stopped). Reaching 6 s needs about a quarter fewer device evaluations: fewer separately timed
-edges at the clock edges, where most of the timepoints fall, and a remedy for the non-finite
-Newton iterates that stop a run when the steps grow.
+The bench meets 6 s a cycle. In the fresh-clone CI run of 2026-12-21 on 8 cores, with the four
+corners side by side, the 275-cycle runs took 4.85 s a cycle at tt and 4.63 to 5.06 s at the
+other corners, about 89 CPU-minutes for the four, and the block benches at every corner with the
+two mismatch rows take about 42 CPU-minutes, so CI needs about 65 to 70 minutes on two cores
+against the 120 allowed. The solver check on this release printed 0.116 mV against 0.5 mV. The
+steps that got it there: the 38-device clock generator, the DAC without buffer chains and the
+smaller flash (1081 to 836 devices, 1465 to 1153 iterations a cycle), KLU (about 15%), the DAC's
+complement controls (11%), and the truncation tolerance of 28 with breakpoints across both clock
+edges (20% fewer iterations). Not kept: a 2 ns maximum step (2% fewer iterations), 14-device
+comparators (11%, for their offset), and the looser tolerances without the clock-edge
+breakpoints (runs stopped).

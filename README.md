@@ -54,21 +54,19 @@ Mismatch at tt over 30 fixed-seed samples: the comparator's offset at w has a si
 crossings of the ranges are in "Crossings of the specification's ranges" in doc/.
 
 The whole circuit on transistors, with the sequencer in d_cosim, 275 cycles in fast mode, from
-`signoff sim signoff/vernotch.toml modulator --corner C` on 2026-12-21, on this release's
-circuits and bench, the four corners side by side:
+the fresh-clone `.ci/run` of 2026-12-21 on this release (8 cores, the four corners side by side):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| sndr_db, OSR 16, planted 10% unit error | 64.9 | 47.8 | 65.9 | 48.0 | at least 40 (44 at tt) |
+| sndr_db, OSR 16, planted 10% unit error | 62.1 | 47.2 | 63.1 | 47.4 | at least 40 (44 at tt) |
 | The ideal loop for the same stimulus (dB) | 63.4 | 63.4 | 63.4 | 63.4 | |
-| cal_ratio | 0.965 | 0.994 | 0.993 | 1.014 | 0.8 to 1.2 |
-| Resonator pole k | 0.992 | 0.991 | 0.996 | 1.006 | 0.99 to 1.01 |
-| Power, vdda and vddd (mW) | 3.060 | 1.698 | 2.363 | 4.857 | at most 3.2 at tt |
-| CPU a cycle (s) | **8.0** | 8.1 | 7.4 | 7.6 | 6 at tt |
+| cal_ratio | 0.992 | 1.002 | 0.975 | 1.041 | 0.8 to 1.2 |
+| Resonator pole k | 0.994 | 0.993 | 0.996 | 1.006 | 0.99 to 1.01 |
+| Power, vdda and vddd (mW) | 3.058 | 1.697 | 2.360 | 4.853 | at most 3.2 at tt |
+| CPU a cycle (s) | 4.85 | 5.06 | 4.63 | 4.82 | 6 at tt |
 
-The figure in bold misses its target and is on the pending list. The resonator's pole was 1.022
-at tt and 1.049 at ss_cold in the previous release, which read cal_ratio 1.329 at ss_cold; the
-design-failure notes say what caused it.
+The resonator's pole was 1.022 at tt and 1.049 at ss_cold in the previous release, which read
+cal_ratio 1.329 at ss_cold; the design-failure notes say what caused it.
 
 The sequencer's power is not in these figures yet (it needs the sequencer's flow). Over 256
 cycles even the ideal loop's SNDR scatters from 47 to 73 dB with the tone's phase, so these are
