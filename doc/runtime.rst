@@ -113,6 +113,18 @@ noted).
      - 9
      - 933
      - 4.85 s
+   * - The same deck in the next fresh-clone CI run (tt)
+     - 792
+     - 248
+     - 9
+     - 933
+     - 6.91 s
+   * - The same deck at tt alone on the otherwise idle machine
+     - 792
+     - 248
+     - 9
+     - 933
+     - 5.36 s
 
 In the first cut, the rising clock edge took 81 timepoints, the strobe 29 and the falling edge 77,
 and the rest of the cycle one a nanosecond (the bench's 1 ns maximum step). With ideal phases
@@ -164,11 +176,13 @@ with the same timepoints and iterations. The solver check with KLU printed 0.038
 Where it stands
 ---------------
 
-The bench meets 6 s a cycle. In the fresh-clone CI run of 2026-12-21 on 8 cores, with the four
-corners side by side, the 275-cycle runs took 4.85 s a cycle at tt and 4.63 to 5.06 s at the
-other corners, about 89 CPU-minutes for the four, and the block benches at every corner with the
-two mismatch rows take about 42 CPU-minutes, so CI needs about 65 to 70 minutes on two cores
-against the 120 allowed. The solver check on this release printed 0.116 mV against 0.5 mV. The
+The bench meets 6 s a cycle: a 275-cycle run at tt alone on the otherwise idle machine took
+5.36 s a cycle. The CPU time of the same run varies with the machine's speed: in the fresh-clone
+CI run of 2026-12-21 on 8 cores, with the four corners side by side, the 275-cycle runs took
+4.85 s a cycle at tt and 4.63 to 5.06 s at the other corners, and in the next CI run of the same
+deck, with the same timepoints and iterations, 6.31 to 6.91 s. The four corners then take 89 to
+125 CPU-minutes, and the block benches at every corner with the two mismatch rows about 42, so
+CI needs about 65 to 85 minutes on two cores against the 120 allowed. The solver check on this release printed 0.116 mV against 0.5 mV. The
 steps that got it there: the 38-device clock generator, the DAC without buffer chains and the
 smaller flash (1081 to 836 devices, 1465 to 1153 iterations a cycle), KLU (about 15%), the DAC's
 complement controls (11%), and the truncation tolerance of 28 with breakpoints across both clock

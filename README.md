@@ -65,7 +65,10 @@ the fresh-clone `.ci/run` of 2026-12-21 on this release (8 cores, the four corne
 | Power, vdda and vddd (mW) | 3.058 | 1.697 | 2.360 | 4.853 | at most 3.2 at tt |
 | CPU a cycle (s) | 4.85 | 5.06 | 4.63 | 4.82 | 6 at tt |
 
-The resonator's pole was 1.022 at tt and 1.049 at ss_cold in the previous release, which read
+The CPU figures vary with the machine's speed: the next CI run of the same commit's deck, with
+the same iterations, took 6.31 to 6.91 s a cycle, and one run at tt alone on the otherwise idle
+machine took 5.36 s a cycle. The resonator's pole was 1.022 at tt and 1.049 at ss_cold in the
+previous release, which read
 cal_ratio 1.329 at ss_cold; the design-failure notes say what caused it.
 
 The sequencer's power is not in these figures yet (it needs the sequencer's flow). Over 256
