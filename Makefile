@@ -7,8 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ss_hot ff_hot
 BLOCK_BENCHES := ota integrator_step startup comparator flash summer clockgen bootstrap input_linearity dac_charge dac_weights
 MODE ?= fast
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup test typ corners mc crossings solver-check check clean
+.PHONY: all setup layout test typ corners mc crossings solver-check check clean
 
 all: check
 
@@ -17,17 +18,23 @@ setup:
 	mkdir -p build
 	iverilog -g2012 -o build/sequencer.vvp rtl/sequencer.sv
 
+layout: build/gds/dac.gds
+
+build/gds/dac.gds: layout/dac.py
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/dac.py $@
+
 test: setup
 	$(PYTHON) -m pytest -v tests
 
-typ: setup
+typ: setup layout
 ifeq ($(MODE),fast)
 	$(SIGNOFF) sim signoff/vernotch.toml modulator --corner tt
 else
 	@echo "only MODE=fast has a whole-modulator bench so far"; exit 1
 endif
 
-corners: setup
+corners: setup layout
 	for corner in $(CORNERS); do \
 		for bench in $(BLOCK_BENCHES); do \
 			$(SIGNOFF) sim signoff/vernotch.toml $$bench --corner $$corner || exit 1; \
@@ -43,7 +50,7 @@ crossings: setup
 solver-check: setup
 	$(PYTHON) -m vernotch.solver_check --corner tt --cycles 10
 
-check: test
+check: test layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:

@@ -47,7 +47,10 @@ XCLstrobeb strobeb vssa cparasitic c=0.3p
 
 * element controls from a register clocked by phi1, as the sequencer's are
 * A token enters at the third rising edge of phi1 and moves on one element a cycle, so
-* element i is at up in cycle i + 3, the reference is at dn in cycle 21 and cycle 2 is idle.
+* element i flips in cycle i + 3 and cycle 2 is the baseline. Every element is driven in
+* every cycle, as in the loop: the odd units rest at up, the even units, the spare and the
+* reference at dn, so the summing nodes take about two units a cycle and a floating plate
+* couples no charge through the wiring.
 * Each control changes 0.3 ns after phi1 rises, the sequencer's logic delay.
 Vtoken tokensource 0 PWL(0 0 130n 0 130.2n {vddd} 170n {vddd} 170.2n 0)
 Aread [phi1 tokensource] [edge token] reader
@@ -70,58 +73,89 @@ Astage14 stage13 edge NULL NULL stage14 stage14b register
 Astage15 stage14 edge NULL NULL stage15 stage15b register
 Astage16 stage15 edge NULL NULL stage16 stage16b register
 Astage17 stage16 edge NULL NULL stage17 stage17b register
-Astage18 stage17 edge NULL NULL stage18 stage18b register
 .model register d_dff clk_delay=0.3n set_delay=0.1n reset_delay=0.1n rise_delay=1p fall_delay=1p
-Adrive [stage0 stage1 stage2 stage3 stage4 stage5 stage6 stage7 stage8 stage9 stage10 stage11 stage12 stage13 stage14 stage15 stage16 stage17 stage18 stage0b stage1b stage2b stage3b stage4b stage5b stage6b stage7b stage8b stage9b stage10b stage11b stage12b stage13b stage14b stage15b stage16b stage17b stage18b] [up0drive up1drive up2drive up3drive up4drive up5drive up6drive up7drive up8drive up9drive up10drive up11drive up12drive up13drive up14drive up15drive up16drive up17drive dn17drive upb0drive upb1drive upb2drive upb3drive upb4drive upb5drive upb6drive upb7drive upb8drive upb9drive upb10drive upb11drive upb12drive upb13drive upb14drive upb15drive upb16drive upb17drive dnb17drive] levels
+Adrive [stage0 stage0b stage1b stage1 stage2 stage2b stage3b stage3 stage4 stage4b stage5b stage5 stage6 stage6b stage7b stage7 stage8 stage8b stage9b stage9 stage10 stage10b stage11b stage11 stage12 stage12b stage13b stage13 stage14 stage14b stage15b stage15 stage16 stage16b stage17 stage17b] [up0drive upb0drive up1drive upb1drive up2drive upb2drive up3drive upb3drive up4drive upb4drive up5drive upb5drive up6drive upb6drive up7drive upb7drive up8drive upb8drive up9drive upb9drive up10drive upb10drive up11drive upb11drive up12drive upb12drive up13drive upb13drive up14drive upb14drive up15drive upb15drive up16drive upb16drive up17drive upb17drive] levels
 .model levels dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
 
 * output cells of the logic, about 1 kohm, each control and its complement from one register
 Rup0 up0drive up0 1k
-Rup1 up1drive up1 1k
-Rup2 up2drive up2 1k
-Rup3 up3drive up3 1k
-Rup4 up4drive up4 1k
-Rup5 up5drive up5 1k
-Rup6 up6drive up6 1k
-Rup7 up7drive up7 1k
-Rup8 up8drive up8 1k
-Rup9 up9drive up9 1k
-Rup10 up10drive up10 1k
-Rup11 up11drive up11 1k
-Rup12 up12drive up12 1k
-Rup13 up13drive up13 1k
-Rup14 up14drive up14 1k
-Rup15 up15drive up15 1k
-Rup16 up16drive up16 1k
-Rup17 up17drive up17 1k
-Rdn17 dn17drive dn17 1k
+Rdnb0 up0drive dnb0 1k
 Rupb0 upb0drive upb0 1k
+Rdn0 upb0drive dn0 1k
+Rup1 up1drive up1 1k
+Rdnb1 up1drive dnb1 1k
 Rupb1 upb1drive upb1 1k
+Rdn1 upb1drive dn1 1k
+Rup2 up2drive up2 1k
+Rdnb2 up2drive dnb2 1k
 Rupb2 upb2drive upb2 1k
+Rdn2 upb2drive dn2 1k
+Rup3 up3drive up3 1k
+Rdnb3 up3drive dnb3 1k
 Rupb3 upb3drive upb3 1k
+Rdn3 upb3drive dn3 1k
+Rup4 up4drive up4 1k
+Rdnb4 up4drive dnb4 1k
 Rupb4 upb4drive upb4 1k
+Rdn4 upb4drive dn4 1k
+Rup5 up5drive up5 1k
+Rdnb5 up5drive dnb5 1k
 Rupb5 upb5drive upb5 1k
+Rdn5 upb5drive dn5 1k
+Rup6 up6drive up6 1k
+Rdnb6 up6drive dnb6 1k
 Rupb6 upb6drive upb6 1k
+Rdn6 upb6drive dn6 1k
+Rup7 up7drive up7 1k
+Rdnb7 up7drive dnb7 1k
 Rupb7 upb7drive upb7 1k
+Rdn7 upb7drive dn7 1k
+Rup8 up8drive up8 1k
+Rdnb8 up8drive dnb8 1k
 Rupb8 upb8drive upb8 1k
+Rdn8 upb8drive dn8 1k
+Rup9 up9drive up9 1k
+Rdnb9 up9drive dnb9 1k
 Rupb9 upb9drive upb9 1k
+Rdn9 upb9drive dn9 1k
+Rup10 up10drive up10 1k
+Rdnb10 up10drive dnb10 1k
 Rupb10 upb10drive upb10 1k
+Rdn10 upb10drive dn10 1k
+Rup11 up11drive up11 1k
+Rdnb11 up11drive dnb11 1k
 Rupb11 upb11drive upb11 1k
+Rdn11 upb11drive dn11 1k
+Rup12 up12drive up12 1k
+Rdnb12 up12drive dnb12 1k
 Rupb12 upb12drive upb12 1k
+Rdn12 upb12drive dn12 1k
+Rup13 up13drive up13 1k
+Rdnb13 up13drive dnb13 1k
 Rupb13 upb13drive upb13 1k
+Rdn13 upb13drive dn13 1k
+Rup14 up14drive up14 1k
+Rdnb14 up14drive dnb14 1k
 Rupb14 upb14drive upb14 1k
+Rdn14 upb14drive dn14 1k
+Rup15 up15drive up15 1k
+Rdnb15 up15drive dnb15 1k
 Rupb15 upb15drive upb15 1k
+Rdn15 upb15drive dn15 1k
+Rup16 up16drive up16 1k
+Rdnb16 up16drive dnb16 1k
 Rupb16 upb16drive upb16 1k
+Rdn16 upb16drive dn16 1k
+Rup17 up17drive up17 1k
+Rdnb17 up17drive dnb17 1k
 Rupb17 upb17drive upb17 1k
-Rdnb17 dnb17drive dnb17 1k
-Vparked parked 0 0
-Vparkedb parkedb 0 {vddd}
+Rdn17 upb17drive dn17 1k
 
 Xdac sump sumn vrefp vrefn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi2e
 + up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15 up16 up17
-+ parked parked parked parked parked parked parked parked parked parked parked parked parked parked parked parked parked dn17
++ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16 dn17
 + upb0 upb1 upb2 upb3 upb4 upb5 upb6 upb7 upb8 upb9 upb10 upb11 upb12 upb13 upb14 upb15 upb16 upb17
-+ parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb parkedb dnb17
++ dnb0 dnb1 dnb2 dnb3 dnb4 dnb5 dnb6 dnb7 dnb8 dnb9 dnb10 dnb11 dnb12 dnb13 dnb14 dnb15 dnb16 dnb17
 + vdda vssa dac
 
 .control
@@ -129,7 +163,7 @@ save v(vddd) v(count) v(phi2) v(phi2e) v(up0) v(upb0) v(xdac.bottom17p) v(xdac.b
 * Run at the whole-circuit run's reltol, which moves no ratio by more than 1e-5 and takes
 * less than half the time of the block benches' 1e-4.
 option reltol=1e-3
-tran 1n 1155n
+tran 1n 1080n
 meas tran supply find v(vddd) at=1n
 
 * measure one whole cycle from late phi1 to late phi1
@@ -210,53 +244,49 @@ meas tran charge_reference_start find v(count) at=1020n
 meas tran charge_reference_end find v(count) at=1070n
 meas tran charge_reference_leak integ v(count) from=1020n to=1070n
 let charge_reference = charge(charge_reference_start, charge_reference_end, charge_reference_leak)
-meas tran charge_down_start find v(count) at=1070n
-meas tran charge_down_end find v(count) at=1120n
-meas tran charge_down_leak integ v(count) from=1070n to=1120n
-let charge_down = charge(charge_down_start, charge_down_end, charge_down_leak)
 
-* print each element against the reference
+* print each element against the reference, both against the baseline cycle
+let swing_reference = charge_reference - charge_idle
 let ratios = vector(17)
-let ratios[0] = charge0/charge_reference
+let ratios[0] = (charge0 - charge_idle)/swing_reference
 let element0_ratio = ratios[0]
-let ratios[1] = charge1/charge_reference
+let ratios[1] = -(charge1 - charge_idle)/swing_reference
 let element1_ratio = ratios[1]
-let ratios[2] = charge2/charge_reference
+let ratios[2] = (charge2 - charge_idle)/swing_reference
 let element2_ratio = ratios[2]
-let ratios[3] = charge3/charge_reference
+let ratios[3] = -(charge3 - charge_idle)/swing_reference
 let element3_ratio = ratios[3]
-let ratios[4] = charge4/charge_reference
+let ratios[4] = (charge4 - charge_idle)/swing_reference
 let element4_ratio = ratios[4]
-let ratios[5] = charge5/charge_reference
+let ratios[5] = -(charge5 - charge_idle)/swing_reference
 let element5_ratio = ratios[5]
-let ratios[6] = charge6/charge_reference
+let ratios[6] = (charge6 - charge_idle)/swing_reference
 let element6_ratio = ratios[6]
-let ratios[7] = charge7/charge_reference
+let ratios[7] = -(charge7 - charge_idle)/swing_reference
 let element7_ratio = ratios[7]
-let ratios[8] = charge8/charge_reference
+let ratios[8] = (charge8 - charge_idle)/swing_reference
 let element8_ratio = ratios[8]
-let ratios[9] = charge9/charge_reference
+let ratios[9] = -(charge9 - charge_idle)/swing_reference
 let element9_ratio = ratios[9]
-let ratios[10] = charge10/charge_reference
+let ratios[10] = (charge10 - charge_idle)/swing_reference
 let element10_ratio = ratios[10]
-let ratios[11] = charge11/charge_reference
+let ratios[11] = -(charge11 - charge_idle)/swing_reference
 let element11_ratio = ratios[11]
-let ratios[12] = charge12/charge_reference
+let ratios[12] = (charge12 - charge_idle)/swing_reference
 let element12_ratio = ratios[12]
-let ratios[13] = charge13/charge_reference
+let ratios[13] = -(charge13 - charge_idle)/swing_reference
 let element13_ratio = ratios[13]
-let ratios[14] = charge14/charge_reference
+let ratios[14] = (charge14 - charge_idle)/swing_reference
 let element14_ratio = ratios[14]
-let ratios[15] = charge15/charge_reference
+let ratios[15] = -(charge15 - charge_idle)/swing_reference
 let element15_ratio = ratios[15]
-let ratios[16] = charge16/charge_reference
+let ratios[16] = (charge16 - charge_idle)/swing_reference
 let element16_ratio = ratios[16]
 print element0_ratio element1_ratio element2_ratio element3_ratio element4_ratio element5_ratio element6_ratio element7_ratio element8_ratio
 print element9_ratio element10_ratio element11_ratio element12_ratio element13_ratio element14_ratio element15_ratio element16_ratio
-let charge_idle_fc = charge_idle*1e15
-let charge_reference_fc = charge_reference*1e15
-let charge_down_ratio = charge_down/charge_reference
-print charge_idle_fc charge_reference_fc charge_down_ratio
+let baseline_charge_fc = charge_idle*1e15
+let reference_swing_fc = swing_reference*1e15
+print baseline_charge_fc reference_swing_fc
 
 * spread of the 17 elements about their mean
 let deviation = ratios - mean(ratios)

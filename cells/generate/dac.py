@@ -53,8 +53,6 @@ def generate(sizes):
     net.mos("MTN1", "n", "topn", "phi1e", "vcmi", "vssa", 8, 4, "same as the positive side")
     net.mos("MTP2", "n", "topp", "phi2e", "sump", "vssa", 8, 4, "under 100 ohm beside ota1")
     net.mos("MTN2", "n", "topn", "phi2e", "sumn", "vssa", 8, 4, "same as the positive side")
-    net.add("XCWTP topp vssa cparasitic c=40f")
-    net.add("XCWTN topn vssa cparasitic c=40f")
 
     # reference rails
     net.add("")
@@ -74,8 +72,6 @@ def generate(sizes):
     net.mos("MRPCB", "p", "railp", "phi1b", "vcm", "vdda", park, 2, "as above")
     net.mos("MRNC", "n", "railn", "phi1", "vcm", "vssa", park, 2, "as above")
     net.mos("MRNCB", "p", "railn", "phi1b", "vcm", "vdda", park, 2, "as above")
-    net.add("XCWRP railp vssa cparasitic c=50f")
-    net.add("XCWRN railn vssa cparasitic c=50f")
 
     # elements
     for i in numbers:
@@ -90,8 +86,6 @@ def generate(sizes):
             net.add("* element %d, sized as element 0" % i)
         net.add("XC%dP topp bottom%dp cap_cmim w=%su l=%su" % (i, i, SIDE, SIDE))
         net.add("XC%dN topn bottom%dn cap_cmim w=%su l=%su" % (i, i, SIDE, SIDE))
-        net.add("XCW%dP bottom%dp vssa cparasitic c=5f" % (i, i))
-        net.add("XCW%dN bottom%dn vssa cparasitic c=5f" % (i, i))
         first = i == 0
         switch_p, switch_n = sizes["switch_p"], sizes["switch_n"]
         net.mos("MPU%d" % i, "p", "bottom%dp" % i, "upb%d" % i, "railp", "vdda", switch_p, 1,
