@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ss_hot ff_hot
 BLOCK_BENCHES := ota integrator_step startup comparator flash summer clockgen bootstrap input_linearity dac_charge dac_weights
 MODE ?= fast
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_PYTHON ?= $(PYTHON)
 
 .PHONY: all setup layout test typ corners mc crossings solver-check check clean
 
@@ -20,7 +20,7 @@ setup:
 
 layout: build/gds/dac.gds
 
-build/gds/dac.gds: layout/dac.py
+build/gds/dac.gds: layout/dac.py | setup
 	mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/dac.py $@
 

@@ -31,7 +31,7 @@ LAYERS = {
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
     "TopMetal1": (126, 0), "TopMetal2": (134, 0),
 }
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
 PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
 
 layout = pya.Layout()
@@ -187,6 +187,13 @@ for column in range(1, 7):
 top = layout.create_cell("dac")
 place(top, half, 0, 0)
 place(top, half, 2 * CENTRE, 2 * CENTRE, rotation=2)
+
+# bottom-plate names on the plates' rims, for extraction and the layout checks
+for element, (column, row) in PLACES.items():
+    for side, (x, y) in (("p", (column * PITCH, row * PITCH - ORIGIN - 0.3)),
+                         ("n", (2 * CENTRE - column * PITCH, 2 * CENTRE - row * PITCH + ORIGIN + 0.3))):
+        text = pya.DText("bottom%d%s" % (element, side), pya.DTrans(x, y))
+        top.shapes(layout.layer(*TEXT["Metal5"])).insert(text)
 
 # dummies, both plates on vssa
 for column in range(8):

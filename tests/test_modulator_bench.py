@@ -6,9 +6,10 @@ import pytest
 from vernotch import calibration, modulator_bench as bench
 
 NETLIST = """.subckt dac a b
-XC0P t0p b0p cap_cmim w=8.68u l=8.68u
-XC0N t0n b0n cap_cmim w=8.68u l=8.68u
-XC10P t10p b10p cap_cmim w=8.68u l=8.68u
+X7 topp bottom0p cap_cmim l=8.68u w=8.68u
+Cw3 topp bottom0p 1.2e-16
+X12 bottom0n topn cap_cmim w=8.68u l=8.68u
+X3 topp bottom10p cap_cmim w=8.68u l=8.68u
 .ends
 """
 
@@ -17,12 +18,13 @@ def test_plant_widens_both_halves_only():
     planted = bench.plant(NETLIST)
     print(planted)
     assert planted.count("w={1.1*8.68u}") == 2
-    assert "XC10P t10p b10p cap_cmim w=8.68u" in planted
+    assert "X3 topp bottom10p cap_cmim w=8.68u" in planted
+    assert "Cw3 topp bottom0p 1.2e-16" in planted
 
 
 def test_plant_refuses_a_missing_half():
     with pytest.raises(bench.BenchError):
-        bench.plant(NETLIST.replace("XC0N", "XC9N"))
+        bench.plant(NETLIST.replace("bottom0n", "bottom9n"))
 
 
 def test_stimulus_timing():

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import calibration, cosim, loop, rawfile, spectrum
+from . import netlist as dacnet
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["integrator1", "integrator2", "resonator", "flash", "vernotch"]
@@ -51,17 +52,10 @@ def progress(message):
 
 def plant(netlist, element=PLANTED_ELEMENT, factor=1 + PLANTED_ERROR):
     """Scale both halves of one DAC element, by width, in a copy of the netlist."""
-    found = 0
-
-    def widen(match):
-        nonlocal found
-        found += 1
-        return f"{match[1]}w={{{factor}*{match[2]}}}"
-
-    text = re.sub(rf"(?im)^(xc{element}[pn]\s.*?\bcap_cmim\b.*?)\bw\s*=\s*(\S+)", widen, netlist)
-    if found != 2:
-        raise BenchError(f"found {found} halves of DAC element {element} (XC{element}P, XC{element}N), not 2")
-    return text
+    try:
+        return dacnet.enlarge(netlist, element, factor)
+    except dacnet.NetlistError as error:
+        raise BenchError(f"DAC element {element}: {error}") from error
 
 
 class Stimulus:
