@@ -56,15 +56,35 @@ def noise_transfer(figure_path):
     figure.savefig(figure_path)
 
 
+def layout_view(gds, figure_path):
+    """The drawn DAC from its GDS, in the kit's layer colours, down to TopMetal2."""
+    import os
+
+    import klayout.db as db
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech",
+                                       "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(str(figure_path), 640, 640, 0, 0, 0, db.DBox(), False)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--raw", help="modulator.raw of a whole-circuit run")
     parser.add_argument("--cycles", type=int, default=modulator_bench.FIRST_SAMPLE + modulator_bench.WINDOW + 2)
+    parser.add_argument("--gds", help="the DAC's GDS, from make layout")
     parser.add_argument("--out", default="doc")
     options = parser.parse_args()
     out = Path(options.out)
     print("plotting the noise transfer function")
     noise_transfer(out / "ntf.png")
+    if options.gds:
+        print(f"drawing {options.gds}")
+        layout_view(options.gds, out / "dac_layout.png")
     if options.raw:
         print(f"plotting the spectrum of {options.raw}")
         output_spectrum(options.raw, out / "spectrum_tt.png", options.cycles)
