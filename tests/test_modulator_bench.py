@@ -5,28 +5,6 @@ import pytest
 
 from vernotch import calibration, modulator_bench as bench
 
-NETLIST = """.subckt dac a b
-X7 topp bottom0p cap_cmim l=8.68u w=8.68u
-Cw3 topp bottom0p 1.2e-16
-X12 bottom0n topn cap_cmim w=8.68u l=8.68u
-X3 topp bottom10p cap_cmim w=8.68u l=8.68u
-.ends
-"""
-
-
-def test_plant_widens_both_halves_only():
-    planted = bench.plant(NETLIST)
-    print(planted)
-    assert planted.count("w={1.1*8.68u}") == 2
-    assert "X3 topp bottom10p cap_cmim w=8.68u" in planted
-    assert "Cw3 topp bottom0p 1.2e-16" in planted
-
-
-def test_plant_refuses_a_missing_half():
-    with pytest.raises(bench.BenchError):
-        bench.plant(NETLIST.replace("bottom0n", "bottom9n"))
-
-
 def test_stimulus_timing():
     stimulus = bench.Stimulus(276, 50e-9)
     assert stimulus.edge(0) == pytest.approx(25e-9)

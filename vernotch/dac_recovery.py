@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import rawfile
+from .netlist import NetlistError, logical_lines, planted_copy, ports
 
 PLANTED_UNIT = 5
 REFERENCE = 17
@@ -19,8 +20,13 @@ PLANTED_NAME = "dac_planted"
 DACS = ("original", "planted")
 PERIOD = 50e-9
 FIRST_EDGE = 5.1e-9
+BASELINE_CYCLE = 1
 UNIT_CYCLE = 2
 REFERENCE_CYCLE = 3
+# Every element is driven in every cycle, as in the loop, so that no floating plate couples charge
+# through the wiring: the even units rest at up, the others at dn, and the summing nodes take about
+# two units a cycle.
+RESTING_UP = frozenset(range(0, 16, 2))
 # Each count runs from late phi1 to late phi1, after the decisions have reached the DAC.
 WINDOW_START = 20e-9
 DATA_LEAD = 15e-9
@@ -37,7 +43,6 @@ CLOCK_PORTS = ("clk", "phi1", "phi1b", "phi2", "phi2b", "phi1e", "phi2e", "strob
 # whole-circuit run's at tt, and phi1's rise 1.07 ns after the clock edge as there.
 PHASE_LOADS = (("phi1", "0.22p"), ("phi1b", "0.22p"), ("phi2", "0.18p"), ("phi2b", "0.18p"), ("phi1e", "0.11p"),
                ("phi2e", "0.11p"), ("strobe", "0.01p"), ("strobeb", "0.07p"))
-TOKEN = re.compile(r"[^\s=]+=(?:\{[^}]*\}|'[^']*'|\S+)|\{[^}]*\}|\S+")
 
 
 class BenchError(RuntimeError):
@@ -48,133 +53,16 @@ def progress(message):
     print(f"dac_recovery: {message}", file=sys.stderr, flush=True)
 
 
-def logical_lines(text):
-    """Netlist lines without inline comments, with continuation lines joined."""
-    lines = []
-    statement = None
-    for line in text.splitlines():
-        if line.lstrip().startswith("*"):
-            lines.append(line)
-            continue
-        line = re.sub(r"(^|\s)\$.*|;.*", "", line).rstrip()
-        if line.startswith("+") and statement is not None:
-            lines[statement] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-            if line.strip():
-                statement = len(lines) - 1
-    return lines
-
-
-def tokens(line):
-    return TOKEN.findall(re.sub(r"\s*=\s*", "=", line))
-
-
-def keyword(line):
-    words = line.split()
-    return words[0].lower() if words else ""
-
-
-def subcircuit_span(lines, name):
-    """First and last line of the one top-level definition of a subcircuit."""
-    spans = []
-    start = None
-    depth = 0
-    for index, line in enumerate(lines):
-        if keyword(line) == ".subckt":
-            words = line.split()
-            if depth == 0 and len(words) > 1 and words[1].lower() == name:
-                start = index
-            depth += 1
-        elif keyword(line) == ".ends":
-            depth -= 1
-            if depth < 0:
-                raise BenchError(f"the netlist has an .ends without its .subckt (line {index + 1})")
-            if depth == 0 and start is not None:
-                spans.append((start, index))
-                start = None
-    if depth != 0:
-        raise BenchError("the netlist ends inside a subcircuit")
-    if len(spans) != 1:
-        raise BenchError(f"the netlist defines subcircuit {name} {len(spans)} times, not once")
-    return spans[0]
-
-
-def ports(lines, name):
-    """Port names of a subcircuit, in order."""
-    start, _ = subcircuit_span(lines, name)
-    return [word.lower() for word in tokens(lines[start])[2:] if "=" not in word and word.lower() != "params:"]
-
-
-def capacitor_nets(line):
-    """The two nets of a cap_cmim device, whether an X line or a C line naming it, else None."""
-    words = tokens(line)
-    if not words or words[0][0].lower() not in "xc":
-        return None
-    plain = [word.lower() for word in words[1:] if "=" not in word]
-    if words[0][0].lower() == "x":
-        return (plain[0], plain[1]) if len(plain) == 3 and plain[2] == "cap_cmim" else None
-    return (plain[0], plain[1]) if len(plain) >= 3 and "cap_cmim" in plain[2:] else None
-
-
-def unit_halves(lines, span, unit):
-    """Line of the cap_cmim device of each half of a unit, found by its nets."""
-    start, end = span
-    found = {"p": [], "n": []}
-    depth = 0
-    for index in range(start + 1, end):
-        if keyword(lines[index]) == ".subckt":
-            depth += 1
-        elif keyword(lines[index]) == ".ends":
-            depth -= 1
-        elif depth == 0 and (nets := capacitor_nets(lines[index])):
-            for side, indices in found.items():
-                if set(nets) == {f"top{side}", f"bottom{unit}{side}"}:
-                    indices.append(index)
-    for side, indices in found.items():
-        if len(indices) != 1:
-            raise BenchError(f"found {len(indices)} cap_cmim devices between top{side} and bottom{unit}{side} "
-                             f"in subcircuit dac, not 1")
-    return {side: indices[0] for side, indices in found.items()}
-
-
-def enlarged(line, factor):
-    """A device line with its multiplier scaled by factor."""
-    words = tokens(line)
-    for index, word in enumerate(words):
-        key, _, value = word.partition("=")
-        if key.lower() == "m" and value:
-            bare = value.strip("{}'")
-            words[index] = f"m={{{factor:g}*({bare})}}"
-            return " ".join(words)
-    return " ".join(words + [f"m={factor:g}"])
-
-
-def plant(text, unit=PLANTED_UNIT, factor=1 + PLANTED_ERROR, name=PLANTED_NAME):
-    """A copy of subcircuit dac, renamed, with both halves of one unit scaled by factor."""
-    lines = logical_lines(text)
-    defined = {line.split()[1].lower() for line in lines if keyword(line) == ".subckt" and len(line.split()) > 1}
-    if name in defined:
-        raise BenchError(f"the netlist already defines a subcircuit {name}")
-    start, end = subcircuit_span(lines, "dac")
-    halves = unit_halves(lines, (start, end), unit)
-    copy = lines[start:end + 1]
-    copy[0] = re.sub(r"(?i)^(\s*\.subckt\s+)dac\b", rf"\g<1>{name}", copy[0])
-    copy[-1] = re.sub(r"(?i)^(\s*\.ends)\s+dac\b", rf"\g<1> {name}", copy[-1])
-    for index in halves.values():
-        copy[index - start] = enlarged(lines[index], factor)
-    return "\n".join(copy) + "\n"
-
-
 def dac_net(port, dac):
     """The bench net on one port of one DAC."""
     control = re.fullmatch(r"(up|dn)(b?)(\d+)", port)
     if control:
         kind, complement, index = control[1], control[2], int(control[3])
         element = {PLANTED_UNIT: "unit", REFERENCE: "reference"}.get(index)
-        if kind == "up" and element:
-            return f"{element}_up{complement}_{dac}"
-        return "parkedb" if complement else "parked"
+        if element:
+            return f"{element}_{kind}{complement}_{dac}"
+        high = (kind == "up") == (index in RESTING_UP)
+        return "rest_high" if high != bool(complement) else "rest_low"
     if port in ("sump", "sumn", *(name for name, _ in REFERENCES)):
         return f"{port}_{dac}"
     if port in SHARED_PORTS:
@@ -220,8 +108,10 @@ def deck(header, netlist, planted, dac_ports, clock_ports, vdd, vddd, raw):
                   f"Fsump_{dac} 0 count_{dac} Vsump_{dac} 1", f"Fsumn_{dac} count_{dac} 0 Vsumn_{dac} 1",
                   f"Ccount_{dac} count_{dac} 0 {COUNT_FARADS:g}", f"Rcount_{dac} count_{dac} 0 {COUNT_OHMS:g}"]
         sections.append("\n".join(lines))
-    cells = [f"R{element}_{kind}_{dac} {element}_{kind}_drive {element}_{kind}_{dac} {OUTPUT_OHMS}"
-             for dac in DACS for element in ("unit", "reference") for kind in ("up", "upb")]
+    # dn follows upb and dnb follows up, each from its own output cell
+    sources = {"up": "up", "upb": "upb", "dn": "upb", "dnb": "up"}
+    cells = [f"R{element}_{kind}_{dac} {element}_{sources[kind]}_drive {element}_{kind}_{dac} {OUTPUT_OHMS}"
+             for dac in DACS for element in ("unit", "reference") for kind in sources]
     instances = [wrapped(f"X{dac} {' '.join(dac_net(port, dac) for port in dac_ports)} {cell}")
                  for dac, cell in zip(DACS, ("dac", PLANTED_NAME))]
     loads = "\n".join(f"XCL{name} {name} vssa cparasitic c={farads}" for name, farads in PHASE_LOADS)
@@ -244,9 +134,9 @@ Vssa vssa 0 0
 * keeps the operating point solvable; its current is added back from the integral.
 {chr(10).join(sections)}
 
-* parked controls
-Vparked parked 0 0
-Vparkedb parkedb 0 {vddd}
+* controls of the elements at rest
+Vrest_low rest_low 0 0
+Vrest_high rest_high 0 {vddd}
 
 * clock and phases, loaded as in the whole circuit
 Vclk clocksource 0 PULSE(0 {vddd} {FIRST_EDGE - 0.1e-9:.6g} 0.2n 0.2n {PERIOD / 2 - 0.2e-9:.6g} {PERIOD:.6g})
@@ -254,7 +144,7 @@ Rclk clocksource clk 50
 Xclock {' '.join(clock_ports)} clockgen
 {loads}
 
-* unit in cycle {UNIT_CYCLE} and reference in cycle {REFERENCE_CYCLE}
+* baseline in cycle {BASELINE_CYCLE}, unit to up in cycle {UNIT_CYCLE} and reference to up in cycle {REFERENCE_CYCLE}
 Vunit unit_source 0 {pulse(UNIT_CYCLE, vddd)}
 Vreference reference_source 0 {pulse(REFERENCE_CYCLE, vddd)}
 Aread [phi1 unit_source reference_source] [sequencer_clock unit_data reference_data] to_logic
@@ -335,21 +225,22 @@ def figures(vectors, vddd):
     if missing:
         raise BenchError(f"the run saved no {', '.join(missing)}")
     times = vectors["time"]
-    charges = {}
+    swings = {}
     for dac in DACS:
         count = vectors[f"v(count_{dac})"]
-        charges[dac] = {"unit": window_charge(times, count, *window(UNIT_CYCLE)),
-                        "reference": window_charge(times, count, *window(REFERENCE_CYCLE))}
-    reference = charges["original"]["reference"]
+        baseline = window_charge(times, count, *window(BASELINE_CYCLE))
+        swings[dac] = {"unit": window_charge(times, count, *window(UNIT_CYCLE)) - baseline,
+                       "reference": window_charge(times, count, *window(REFERENCE_CYCLE)) - baseline}
+    reference = swings["original"]["reference"]
     if not reference > 0:
-        raise BenchError(f"the reference's charge is {reference:.4g} C, not positive")
-    extra = charges["planted"]["unit"] - charges["original"]["unit"]
+        raise BenchError(f"the reference's swing is {reference:.4g} C, not positive")
+    extra = swings["planted"]["unit"] - swings["original"]["unit"]
     return {
-        "unit_charge_fc": charges["original"]["unit"] * 1e15,
+        "unit_charge_fc": swings["original"]["unit"] * 1e15,
         "reference_charge_fc": reference * 1e15,
-        "planted_unit_charge_fc": charges["planted"]["unit"] * 1e15,
-        "unit_ratio": charges["original"]["unit"] / reference,
-        "planted_reference_ratio": charges["planted"]["reference"] / reference,
+        "planted_unit_charge_fc": swings["planted"]["unit"] * 1e15,
+        "unit_ratio": swings["original"]["unit"] / reference,
+        "planted_reference_ratio": swings["planted"]["reference"] / reference,
         "unit_control_ns": control_delay(vectors, "unit", UNIT_CYCLE, vddd) * 1e9,
         "reference_control_ns": control_delay(vectors, "reference", REFERENCE_CYCLE, vddd) * 1e9,
         "planted_ratio": extra / reference / PLANTED_ERROR,
@@ -374,7 +265,7 @@ def main():
     # plant the unit in a copy of the DAC
     progress(f"planting a {PLANTED_ERROR:.0%} error in unit {PLANTED_UNIT} of subcircuit dac")
     planted = folder / "planted.spice"
-    planted.write_text(plant(text))
+    planted.write_text(planted_copy(text, PLANTED_UNIT, 1 + PLANTED_ERROR, PLANTED_NAME))
     lines = logical_lines(text)
 
     # simulate both DACs in one run
@@ -403,6 +294,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, rawfile.RawFileError, KeyError, OSError) as error:
+    except (BenchError, NetlistError, rawfile.RawFileError, KeyError, OSError) as error:
         print(f"dac_recovery bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -51,9 +51,9 @@ def progress(message):
 
 
 def plant(netlist, element=PLANTED_ELEMENT, factor=1 + PLANTED_ERROR):
-    """Scale both halves of one DAC element, by width, in a copy of the netlist."""
+    """Scale both halves of one DAC element in a copy of the netlist."""
     try:
-        return dacnet.enlarge(netlist, element, factor)
+        return dacnet.planted_in_place(netlist, element, factor)
     except dacnet.NetlistError as error:
         raise BenchError(f"DAC element {element}: {error}") from error
 
