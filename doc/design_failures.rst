@@ -390,3 +390,38 @@ x and y then rest near the NMOS threshold and dp and dn near 0.5 V, so the latch
 the decision, and the offset at w over 30 samples rose from 5.0 to 6.25 mV at tt, against 6 mV.
 A wider latch (24u/0.25u PMOS, 8u/1u NMOS) brought it to 5.6 mV, which leaves little margin, so
 the 19-device comparator was kept.
+
+Dummy bottom plates left floating
+---------------------------------
+
+The first LVS run of the drawn DAC found 28 unmatched nets, one for each dummy's bottom plate.
+The Metal5 shield between the plates keeps its 0.24 um spacing to every plate, dummies included,
+so nothing touched the dummies' bottom plates. Each dummy now has a 2 um Metal5 bridge from its
+outer edge to the shield, which ties both its plates to vssa, and LVS drops the dummies as
+shorted devices.
+
+Floating neighbours in the DAC charge bench
+-------------------------------------------
+
+On the extracted DAC the DAC charge bench first read elements 0 and 15 0.8% low against the
+reference, and the other units up to 0.15% low, while the schematic read them all within
+1e-5. The bench parked every element but the one under test with all of its switches open, so
+those bottom plates floated in phi2 and coupled charge to the top plates through the tracks
+and bank wiring that run beside them (up to 3 fF from one track to the plate above it). Elements
+0 and 15 have their switches at the ends of the banks and one neighbour fewer. A capacitance
+model of the extracted netlist gave the same 0.8% with the plates floating and 0.12% with them
+driven. In the loop every element but the parked one is driven, so the bench now drives every
+element in every cycle (the odd units rest at up, the others at dn) and measures each element's
+swing against a baseline cycle. The spread of the extracted elements is then 0.04% at tt. The
+recovery bench drives its elements the same way.
+
+Recovery bench phases late
+--------------------------
+
+With the DAC charge bench's phase loads (1 pF on phi1 and its like) and two DACs on one clock
+generator, phi1 rose 1.41 ns after the clock edge in the recovery bench, against 1.07 ns in the
+whole-circuit run at tt, so the controls moved 0.3 ns later than in the loop. The loads are
+heavier than what the rest of the modulator presents. Loads of 0.22 of those (0.22 pF on phi1
+and phi1b, 0.18 pF on phi2 and phi2b, 0.11 pF on the early phases) put every phase edge within
+60 ps of the whole-circuit run's. planted_ratio did not move (1.00003 before, 0.99988 after on
+the schematic at tt).

@@ -340,3 +340,75 @@ bias (vcmi within 7 mV of its final value by the first calibrating cycle), the c
 feedback of the OTAs, the latch pair's ordering, the summation and flash (c1 within 0.3% at the
 strobe at ss_cold, threshold errors under 0.04 LSB at ff_hot), the clock generator's gaps under
 the top level's loads, or the DAC drivers.
+
+Review of the drawn DAC
+-----------------------
+
+The drawn DAC was reviewed against the matching rules of the plan, on the GDS that
+``make layout`` writes and on the netlist that signoff extracts from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Rule
+     - How it is drawn
+     - Covered by
+   * - Point symmetry
+     - The lower half of the layout is the upper half's cell turned 180 degrees about the array's
+       centre, so each element's negative half sits at the point opposite its positive half.
+     - ``tests/test_layout.py`` (test_halves_point_symmetric), which finds each half's MIM
+       through its named bottom plate in the GDS and checks that the two centres add up to twice
+       the array's centre. It runs in ``make test`` on every CI run.
+   * - Equal wiring
+     - Every bottom plate reaches its bank through two Via4 in its rim and one Metal4 track of
+       the same length, and every bank group is the same cell. Every top plate has two TopVia2
+       under a 2 um TopMetal2 strap that runs over the whole column.
+     - ``tests/test_layout.py`` (test_bottom_plate_wiring_equal: the same area of each metal
+       and the same count of each via on all 36 bottom-plate nets; test_top_plate_wiring_equal).
+       The DAC charge bench on the extracted netlist at every corner prints each element
+       against the reference.
+   * - Dummies
+     - 28 dummy units ring the array, with both plates on vssa through the Metal5 shield and a
+       TopMetal1 ring.
+     - ``tests/test_layout.py`` (test_dummies_tied_to_vssa); LVS, which drops them as shorted
+       devices.
+   * - Shielding
+     - A Metal5 shield on vssa runs between all plates. The top plates of each side meet over
+       the dummy row, whose plates are on vssa, and a Metal5 plate lies under the rest of the
+       way to the top-plate switches. The bottom-plate tracks run under the plates, and no clock
+       or control wire runs under a top-plate wire.
+     - ``tests/test_layout.py`` (test_top_plate_wires_shielded_outside_array, and
+       test_no_clock_wire_under_or_over_top_plates for the six phases on every metal). Inside
+       the array the shield fills 0.49 um of each 0.975 um gap, the rest being its spacing to
+       the plates, so the tracks see the straps through two 0.24 um slits per gap.
+
+Two faults were found in the first runs of the extracted DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - moderate
+     - The DAC charge bench left every element but the one measured with its switches open.
+       On the extracted netlist the floating plates coupled charge through the wiring, and
+       elements 0 and 15, at the ends of the banks, read 0.8% low against the reference.
+     - Every element is driven in every cycle, as in the loop, and each element's swing is
+       taken against a baseline cycle. See the design-failure notes.
+     - The DAC charge bench; ``tests/test_dac_recovery.py`` (every element driven in the
+       recovery bench's deck).
+   * - L2
+     - minor
+     - The extracted array adds a systematic error to each element. At tt the elements lie
+       0.01 to 0.12% below the reference: the units of the row next to the centre (0 to 5)
+       couple about 0.1 fF less from bottom plate to top plate, because their straps end at
+       the MIM edge where the other side's straps begin, and the units next to the dummies
+       couple less to their neighbours' top plates.
+     - Not changed; the calibration measures each element, and the figures are for the model.
+     - The DAC charge bench on the extracted netlist at every corner.

@@ -149,3 +149,21 @@ non-finite at a strobe and the run stopped (see the design-failure notes). They 
 more Newton iterations. It also places breakpoints every 0.25 ns from 0.25 to 1.75 ns and from
 24.75 to 27.5 ns after each rising edge, across both clock edges, which lets it run with an XSPICE
 truncation tolerance of 28: without them, runs at that tolerance stopped while phi2 rose.
+
+DAC layout
+----------
+
+The drawn DAC keeps the schematic's devices and nets. The 36 halves fill a 6 x 6 grid inside a
+ring of 28 dummies, every positive half in the upper three rows and its negative half at the
+point turned 180 degrees about the centre, so that the top plates of each side join on
+TopMetal2 without crossing. The lower half of the layout is the upper half's cell turned about
+the centre, so the two halves of every element have the same wiring by construction. Each
+bottom plate reaches its switches through one Metal4 track of the same length under its column,
+and the switches of each half sit in a bank above (positive halves) or below (negative halves)
+the array. The top-plate switches sit beside the array on the right, and the rail switches and
+their parking gates on the left. The schematic's estimated wire loads are gone, because the
+extracted netlist is what every bench simulates.
+
+The plan's DAC charge bench parked every element but the one measured with its switches open.
+On the extracted netlist those floating plates coupled charge through the wiring (see the
+design-failure notes), so the bench now drives every element in every cycle, as the loop does.

@@ -14,7 +14,8 @@ VIAS = {"Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66, "TopVia1": 125, "TopVia2
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
          "TopMetal1", "TopVia2", "TopMetal2"]
 MIM = 36
-TEXTS = {"Metal4": 50, "Metal5": 67}
+TEXTS = {"Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67}
+CLOCKS = ("phi1", "phi1b", "phi2", "phi2b", "phi1e", "phi2e")
 
 
 class Extraction:
@@ -144,3 +145,19 @@ def strap_point(extraction, name):
     """A point on a strap of one top plate: the centre of that side's element-0 half."""
     mim = extraction.mim_of(extraction.net_at("bottom0" + name[-1])).bbox()
     return mim.center()
+
+
+def test_no_clock_wire_under_or_over_top_plates(extraction):
+    plates = db.Region()
+    for name in ("topp", "topn"):
+        net = extraction.l2n.probe_net(extraction.regions["TopMetal2"], strap_point(extraction, name))
+        for layer in METALS:
+            plates += extraction.shapes(net, layer)
+    for clock in CLOCKS:
+        net = extraction.net_at(clock)
+        wires = db.Region()
+        for layer in METALS:
+            wires += extraction.shapes(net, layer)
+        print(f"{clock}: {wires.area() / 1e6:.1f} um2 of wiring")
+        assert wires.area() > 0
+        assert (wires & plates).is_empty(), f"{clock} crosses a top-plate wire"
