@@ -418,10 +418,10 @@ recovery bench drives its elements the same way.
 Recovery bench phases late
 --------------------------
 
-With the DAC charge bench's phase loads (1 pF on phi1 and its like) and two DACs on one clock
-generator, phi1 rose 1.41 ns after the clock edge in the recovery bench, against 1.07 ns in the
-whole-circuit run at tt, so the controls moved 0.3 ns later than in the loop. The loads are
-heavier than what the rest of the modulator presents. Loads of 0.22 of those (0.22 pF on phi1
-and phi1b, 0.18 pF on phi2 and phi2b, 0.11 pF on the early phases) put every phase edge within
-60 ps of the whole-circuit run's. planted_ratio did not move (1.00003 before, 0.99988 after on
-the schematic at tt).
+The first recovery bench took its phases from the transistor clock generator, loaded as in the
+DAC charge bench (1 pF on phi1 and its like) and driving two DACs. phi1 then rose 1.41 ns after
+the clock edge, against 1.07 ns in the whole-circuit run at tt, so the controls moved 0.3 ns
+later than in the loop. Lighter loads put every edge within 60 ps of the whole-circuit run's,
+but the DAC's own configuration could not sign a row off on a clock generator that is not drawn
+(signoff judged dac_recovery as met on the schematic only). The bench now drives each phase from
+a 50 ohm source whose 0.3 ns edges sit where the clock generator puts them at tt.

@@ -14,8 +14,7 @@ SCHEMATIC = (ROOT / "cells/dac.sp").read_text()
 
 def test_deck_drives_each_element():
     ports = netlist.ports(netlist.logical_lines(SCHEMATIC), "dac")
-    clock = ["clk", "phi1", "phi1b", "phi2", "phi2b", "phi1e", "phi2e", "strobe", "strobeb", "vddd", "vssa"]
-    deck = bench.deck("header.spice", "cells.spice", "planted.spice", ports, clock, 1.2, 1.2, "out.raw")
+    deck = bench.deck("header.spice", "cells.spice", "planted.spice", ports, 1.2, 1.2, "out.raw")
     statements = netlist.logical_lines(deck)
     for dac, cell in zip(bench.DACS, ("dac", "dac_planted")):
         instance = next(line for line in statements if line.startswith(f"X{dac} ")).split()
@@ -28,9 +27,9 @@ def test_deck_drives_each_element():
         assert nets["dn4"] == nets["upb4"] == nets["up3"] == nets["dnb3"] == nets["up16"] == "rest_low"
         assert nets["sump"] == f"sump_{dac}" and nets["phi2e"] == "phi2e"
     with pytest.raises(bench.BenchError, match="port vbias"):
-        bench.deck("h", "n", "p", ports + ["vbias"], clock, 1.2, 1.2, "out.raw")
+        bench.deck("h", "n", "p", ports + ["vbias"], 1.2, 1.2, "out.raw")
     with pytest.raises(bench.BenchError, match="no port upb5"):
-        bench.deck("h", "n", "p", [port for port in ports if port != "upb5"], clock, 1.2, 1.2, "out.raw")
+        bench.deck("h", "n", "p", [port for port in ports if port != "upb5"], 1.2, 1.2, "out.raw")
 
 
 def counter(times, current, initial=5.0):

@@ -38,11 +38,13 @@ COUNT_OHMS = 1e9
 SOLVER = "reltol=1e-3"
 REFERENCES = (("vrefp", 0.9), ("vrefn", 0.2), ("vcm", 0.55), ("vcmi", 0.3))
 SHARED_PORTS = ("phi1", "phi1b", "phi2", "phi2b", "phi1e", "phi2e", "vdda", "vssa")
-CLOCK_PORTS = ("clk", "phi1", "phi1b", "phi2", "phi2b", "phi1e", "phi2e", "strobe", "strobeb", "vddd", "vssa")
-# With both DACs on the clock generator, these loads put every phase edge within 60 ps of the
-# whole-circuit run's at tt, and phi1's rise 1.07 ns after the clock edge as there.
-PHASE_LOADS = (("phi1", "0.22p"), ("phi1b", "0.22p"), ("phi2", "0.18p"), ("phi2b", "0.18p"), ("phi1e", "0.11p"),
-               ("phi2e", "0.11p"), ("strobe", "0.01p"), ("strobeb", "0.07p"))
+# phases as the clock generator gives them at tt: level at the start, then the first edge and the
+# second edge after each rising clock edge, in seconds
+PHASES = (("phi1", 0, 1.074e-9, 25.638e-9), ("phi1b", 1, 1.138e-9, 25.310e-9),
+          ("phi2", 1, 0.441e-9, 26.099e-9), ("phi2b", 0, 0.190e-9, 26.202e-9),
+          ("phi1e", 0, 0.969e-9, 25.199e-9), ("phi2e", 1, 0.112e-9, 26.078e-9))
+PHASE_EDGE = 0.3e-9
+PHASE_OHMS = 50
 
 
 class BenchError(RuntimeError):
@@ -89,13 +91,19 @@ def wrapped(line):
     return "\n+ ".join(textwrap.wrap(line, 100, break_long_words=False, break_on_hyphens=False))
 
 
-def deck(header, netlist, planted, dac_ports, clock_ports, vdd, vddd, raw):
+def phase_source(name, start, first, second, vddd):
+    """A phase from a 50 ohm driver, its edges centred where the clock generator puts them."""
+    low, high = (vddd, 0) if start else (0, vddd)
+    delay = FIRST_EDGE + first - PHASE_EDGE / 2
+    width = second - first - PHASE_EDGE
+    return (f"V{name} {name}_source 0 PULSE({low} {high} {delay:.6g} {PHASE_EDGE:.3g} {PHASE_EDGE:.3g} "
+            f"{width:.6g} {PERIOD:.6g})\nR{name} {name}_source {name} {PHASE_OHMS}")
+
+
+def deck(header, netlist, planted, dac_ports, vdd, vddd, raw):
     for port in (f"{kind}{index}" for kind in ("up", "upb") for index in (PLANTED_UNIT, REFERENCE)):
         if port not in dac_ports:
             raise BenchError(f"subcircuit dac has no port {port}")
-    for port in clock_ports:
-        if port not in CLOCK_PORTS:
-            raise BenchError(f"subcircuit clockgen has a port {port} that the bench does not drive")
 
     sections = []
     for dac in DACS:
@@ -114,7 +122,7 @@ def deck(header, netlist, planted, dac_ports, clock_ports, vdd, vddd, raw):
              for dac in DACS for element in ("unit", "reference") for kind in sources]
     instances = [wrapped(f"X{dac} {' '.join(dac_net(port, dac) for port in dac_ports)} {cell}")
                  for dac, cell in zip(DACS, ("dac", PLANTED_NAME))]
-    loads = "\n".join(f"XCL{name} {name} vssa cparasitic c={farads}" for name, farads in PHASE_LOADS)
+    phases = "\n".join(phase_source(*phase, vddd) for phase in PHASES)
     saved = " ".join(["v(clk)", *(f"v(count_{dac})" for dac in DACS),
                       *(f"v({element}_{kind}_original)" for element in ("unit", "reference")
                         for kind in ("up", "upb"))])
@@ -138,11 +146,11 @@ Vssa vssa 0 0
 Vrest_low rest_low 0 0
 Vrest_high rest_high 0 {vddd}
 
-* clock and phases, loaded as in the whole circuit
+* clock, and the phases with the clock generator's edges at tt
+* A drawn block's row holds only on drawn cells, so the phases come from sources here.
 Vclk clocksource 0 PULSE(0 {vddd} {FIRST_EDGE - 0.1e-9:.6g} 0.2n 0.2n {PERIOD / 2 - 0.2e-9:.6g} {PERIOD:.6g})
 Rclk clocksource clk 50
-Xclock {' '.join(clock_ports)} clockgen
-{loads}
+{phases}
 
 * baseline in cycle {BASELINE_CYCLE}, unit to up in cycle {UNIT_CYCLE} and reference to up in cycle {REFERENCE_CYCLE}
 Vunit unit_source 0 {pulse(UNIT_CYCLE, vddd)}
@@ -272,7 +280,7 @@ def main():
     raw = folder / "dac_recovery.raw"
     raw.unlink(missing_ok=True)
     (folder / "dac_recovery.sp").write_text(
-        deck(os.environ["SIGNOFF_HEADER"], netlist, planted, ports(lines, "dac"), ports(lines, "clockgen"),
+        deck(os.environ["SIGNOFF_HEADER"], netlist, planted, ports(lines, "dac"),
              vdd, vddd, raw.name))
     progress(f"simulating both DACs at {os.environ.get('SIGNOFF_CORNER', '?')}")
     returncode, seconds = run_ngspice(folder, "dac_recovery.sp")
