@@ -51,7 +51,8 @@ XCLstrobeb strobeb vssa cparasitic c=0.3p
 * every cycle, as in the loop: the odd units rest at up, the even units, the spare and the
 * reference at dn, so the summing nodes take about two units a cycle and a floating plate
 * couples no charge through the wiring.
-* Each control changes 0.3 ns after phi1 rises, the sequencer's logic delay.
+* Each control changes 0.3 ns after phi1 rises, a clock-to-output delay of the logic in silicon
+* (the whole-circuit bench's co-simulated sequencer answers later, 1.2 ns after phi1).
 Vtoken tokensource 0 PWL(0 0 130n 0 130.2n {vddd} 170n {vddd} 170.2n 0)
 Aread [phi1 tokensource] [edge token] reader
 .model reader adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1p fall_delay=1p

@@ -251,7 +251,7 @@ Each was run on a block bench that fails on the earlier design, and is now a row
        co-simulated sequencer never saw a comparator's fall, and one DAC element stayed at plus
        for 44 cycles.
      - d_cosim gets a delay longer than the maximum step, so that it never cuts a step and drops
-       queued inputs, flip-flops hand the decisions to the sequencer 12 ns into phi1, and the
+       queued inputs, flip-flops hand the decisions to the sequencer 13 ns into phi1, and the
        bench fails any run whose DAC controls differ from the ring mapping of the code.
      - The whole-circuit bench at every corner.
 

@@ -29,7 +29,7 @@ model answers later in the step than the d_cosim delay, d_cosim cuts the step an
 input changes still queued in it, which the model then never sees: at ff_hot element 8 stayed
 at plus for 44 cycles after its comparator fell, and sndr_db fell to 21.8. The bench therefore
 gives d_cosim a 1.2 ns delay, longer than the 1 ns maximum step, so that it never cuts a step,
-and XSPICE flip-flops hand the comparator decisions to the sequencer at one instant, 12 ns after
+and XSPICE flip-flops hand the comparator decisions to the sequencer at one instant, 13 ns after
 phi1 rises, once the slowest comparator has settled. The input bridge has one threshold, because
 an unknown level on a flip-flop leaves its output unknown, which the two-state model ignores.
 The sequencer's state and the DAC controls still change inside phi1, after phi2e has fallen and

@@ -20,6 +20,8 @@ FULL_SCALE = 0.70
 INPUT_COMMON_MODE = 0.55
 SOURCE_OHMS = 1000
 REFERENCE_OHMS = 10
+CLOCK_OHMS = 50
+OUTPUT_OHMS = 1000
 RECORD = 256
 SIGNAL_BIN = 3
 SETTLE = 16
@@ -98,6 +100,8 @@ def deck(stimulus, vdd, vddd, header, netlist, raw):
     outputs = [*(f"{name}{k}" for name in CONTROLS for k in reversed(range(18))), "chop",
                *(f"unit{k}" for k in reversed(range(5))), *(f"table{k}" for k in reversed(range(20))),
                *(f"index{k}" for k in reversed(range(5))), "table_valid"]
+    cells = {name: f"{name}_cell" for name in controls.split()}
+    resistors = "\n".join(f"r{name} {cell} {name} {OUTPUT_OHMS}" for name, cell in cells.items())
     instants = [start + k * step for start, count, step in STEP_WINDOWS for k in range(count)]
     breakpoints = " ".join(["0 0"] + [f"{instant:.5g} {(k % 2) * 1e-3:g}" for k, instant in enumerate(instants)] +
                            [f"{period:.6g} 0"])
@@ -139,7 +143,8 @@ vsteps steps 0 pwl({breakpoints}) r=0 td={stimulus.edge(0) - 100e-12:.6g}
 rsteps steps 0 1meg
 
 * clock, reset, calibration, fast mode
-vclk clk 0 pulse(0 {vddd} {stimulus.edge(0) - 100e-12:.6g} 200p 200p {period / 2 - 200e-12:.6g} {period:.6g})
+vclk clk_source 0 pulse(0 {vddd} {stimulus.edge(0) - 100e-12:.6g} 200p 200p {period / 2 - 200e-12:.6g} {period:.6g})
+rclk clk_source clk {CLOCK_OHMS}
 vreset rst_n 0 pwl(0 0 {release:.6g} 0 {release + 200e-12:.6g} {vddd})
 vcalibrate cal_en 0 pwl(0 0 {enable:.6g} 0 {enable + 200e-12:.6g} {vddd})
 vmode osr32 0 0
@@ -152,8 +157,9 @@ ainputs [phi1 rst_n cal_en {therm_down}] [d_clk d_rst_n d_cal_en {" ".join("d_ra
 * data leaves its output unknown, which the two-state Verilator model ignores.
 .model to_logic adc_bridge in_low={0.5 * vddd:.4g} in_high={0.5 * vddd:.4g} rise_delay=50p fall_delay=50p
 
-* decisions handed to the sequencer 12 ns after phi1 rises
-* Flip-flops hand the decisions over at one instant, once the slowest comparator has settled
+* decisions handed to the sequencer 13 ns after phi1 rises
+* Flip-flops clocked 12 ns after phi1, with XSPICE's 1 ns output delay, hand the decisions over
+* at one instant, once the slowest comparator has settled
 * (10.6 ns after the clock edge at ss_cold) and about 10 ns before phi1 falls, so the DAC is set
 * in phi1 as in silicon while its bottom plates sit on vcm.
 alate d_clk d_handover late
@@ -166,8 +172,11 @@ asequencer [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split(
 * the 1 ns maximum step never cuts it. The sequencer's state still changes inside phi1, long
 * after phi2e has fallen.
 .model sequencer d_cosim simulation="./sequencer.so" delay=1.2n
-aoutputs [{" ".join("d_" + n for n in outputs)}] [{" ".join(outputs)}] to_levels
+aoutputs [{" ".join("d_" + n for n in outputs)}] [{" ".join(cells.get(n, n) for n in outputs)}] to_levels
 .model to_levels dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
+
+* the logic's output cells for the DAC controls, about 1 kohm each
+{resistors}
 
 .control
 save {saved}
