@@ -78,10 +78,12 @@ def main():
     parser.add_argument("--cycles", type=int, default=modulator_bench.FIRST_SAMPLE + modulator_bench.WINDOW + 2)
     parser.add_argument("--gds", help="the DAC's GDS, from make layout")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--no-ntf", action="store_true", help="leave out the noise transfer plot")
     options = parser.parse_args()
     out = Path(options.out)
-    print("plotting the noise transfer function")
-    noise_transfer(out / "ntf.png")
+    if not options.no_ntf:
+        print("plotting the noise transfer function")
+        noise_transfer(out / "ntf.png")
     if options.gds:
         print(f"drawing {options.gds}")
         layout_view(options.gds, out / "dac_layout.png")
