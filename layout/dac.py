@@ -309,27 +309,23 @@ for x in (INNER_LEFT, INNER_RIGHT):
 
 # reference rails and their parking gates beside the array
 RAILS = (
-    ("pmos", 24.0, 8, "vrefp", "railp", "phi2b", "carries up to 17 halves in phi2"),
-    ("nmos", 5.0, 2, "vcm", "railp", "phi1", "parks railp on vcm in phi1"),
-    ("pmos", 5.0, 2, "vcm", "railp", "phi1b", "same width as the n side"),
-    ("nmos", 5.0, 2, "vcm", "railn", "phi1", "parks railn on vcm in phi1"),
-    ("pmos", 5.0, 2, "vcm", "railn", "phi1b", "same width as the n side"),
-    ("nmos", 12.0, 4, "vrefn", "railn", "phi2", "carries up to 17 halves in phi2"),
+    ("pmos", 24.0, "vrefp", "railp", "phi2b"),
+    ("nmos", 5.0, "vcm", "railp", "phi1"),
+    ("pmos", 5.0, "vcm", "railp", "phi1b"),
+    ("nmos", 5.0, "vcm", "railn", "phi1"),
+    ("pmos", 5.0, "vcm", "railn", "phi1b"),
+    ("nmos", 12.0, "vrefn", "railn", "phi2"),
 )
 PORT_LEFT = OUTER[0] - 6.0
 x = -24.0
-for number, (kind, width, fingers, source, drain, gate, _why) in enumerate(RAILS):
-    y = 10.0 + 9.0 * number
-    height = mos(top, kind, width, fingers, x, y)
-    right = x + 0.81 + 0.51 * (fingers - 1)
-    lines = ((source, range(0, fingers + 1, 2), y + 0.25 * height),
-             (drain, range(1, fingers + 1, 2), y + 0.75 * height))
-    for net, strips, height_of_line in lines:
-        for k in strips:
-            tap_on_strip(top, strip(x, k), height_of_line)
-        xs = [strip(x, k) for k in strips]
+y = -2.0
+for kind, width, source, drain, gate in RAILS:
+    height = mos(top, kind, width, 1, x, y)
+    right = x + 0.81
+    for net, k, height_of_line in ((source, 0, y + 0.25 * height), (drain, 1, y + 0.75 * height)):
+        tap_on_strip(top, strip(x, k), height_of_line)
         end = RISERS[net] + 0.2 if net in RISERS else PORT_LEFT
-        box(top, "Metal2", min(xs[0] - 0.145, end), height_of_line - 0.15, max(xs[-1] + 0.145, end),
+        box(top, "Metal2", min(strip(x, k) - 0.145, end), height_of_line - 0.15, max(strip(x, k) + 0.145, end),
             height_of_line + 0.15)
         if net in RISERS:
             via(top, RISERS[net], height_of_line, "Metal2", "Metal3")
@@ -346,9 +342,14 @@ for number, (kind, width, fingers, source, drain, gate, _why) in enumerate(RAILS
         box(top, "NWell", x - 3.4, y - 2.0, right + 0.5, y + height + 0.9)
         ntap(top, x - 2.8, y - 1.5, 1.5)
         to_ring(top, y - 1.25, OUTER_LEFT, y - 1.45, y - 1.05, x - 2.0)
+        if height > 15:
+            # a second tie halfway up, as no part of the well may lie 20 um from one
+            ntap(top, x - 2.8, y + height / 2, 1.5)
+            to_ring(top, y + height / 2 + 0.25, OUTER_LEFT, y + height / 2 + 0.05, y + height / 2 + 0.45, x - 2.0)
     else:
         place(top, kit("ptap1", w="0.78u", l="0.78u"), x - 2.0, y - 1.8)
         to_ring(top, y - 1.41, INNER_LEFT, y - 1.66, y - 1.16, x - 1.6)
+    y += height + 3.6
 
 # top-plate switches
 # The top plates of each side meet on TopMetal2 over the dummy row, shielded by the dummies'
@@ -359,25 +360,23 @@ for net, x in SWITCHES.items():
     label(top, "Metal3", net, x - 0.2, EDGE_TOP - 0.6, x + 0.2, EDGE_TOP)
 DROP = 87.0
 x = 89.0
-for plate, summing, base, side in (("topp", "sump", 63.0, 7 * PITCH), ("topn", "sumn", 5.0, 0.0)):
+for plate, summing, base, side in (("topp", "sump", 52.0, 7 * PITCH), ("topn", "sumn", 2.0, 0.0)):
     box(top, "TopMetal2", PITCH - 1.0, side - 1.4, DROP + 1.0, side + 1.4)
     box(top, "Metal5", 7.5 * PITCH, side - 1.4, DROP - 1.5, side + 1.4)
     via(top, DROP, side, "Metal2", "TopMetal2")
     pads(top, DROP, side, ("Metal3", "Metal4"))
-    box(top, "Metal2", DROP - 0.3, min(side, base) - 0.3, DROP + 0.3, max(side, base + 6.4) + 0.3)
-    for y, source, gate in ((base, "vcmi", "phi1e"), (base + 5.0, summing, "phi2e")):
-        height = mos(top, "nmos", 8.0, 4, x, y)
-        for k in (1, 3):
-            tap_on_strip(top, strip(x, k), y + 1.4)
-        box(top, "Metal2", DROP - 0.3, y + 1.25, strip(x, 3) + 0.145, y + 1.55)
-        for k in (0, 2, 4):
-            tap_on_strip(top, strip(x, k), y + 0.6)
+    box(top, "Metal2", DROP - 0.3, min(side, base) - 0.3, DROP + 0.3, max(side, base + 17.0) + 0.3)
+    for y, source, gate in ((base, "vcmi", "phi1e"), (base + 11.0, summing, "phi2e")):
+        height = mos(top, "nmos", 8.0, 1, x, y)
+        tap_on_strip(top, strip(x, 1), y + 0.7 * height)
+        box(top, "Metal2", DROP - 0.3, y + 0.7 * height - 0.15, strip(x, 1) + 0.145, y + 0.7 * height + 0.15)
+        tap_on_strip(top, strip(x, 0), y + 0.3 * height)
         end = SWITCHES[source] + 0.2 if source in SWITCHES else OUTER[2] + 6.0
-        box(top, "Metal2", strip(x, 0) - 0.145, y + 0.45, end, y + 0.75)
+        box(top, "Metal2", strip(x, 0) - 0.145, y + 0.3 * height - 0.15, end, y + 0.3 * height + 0.15)
         if source in SWITCHES:
-            via(top, SWITCHES[source], y + 0.6, "Metal2", "Metal3")
+            via(top, SWITCHES[source], y + 0.3 * height, "Metal2", "Metal3")
         else:
-            label(top, "Metal2", source, end - 0.6, y + 0.45, end, y + 0.75)
+            label(top, "Metal2", source, end - 0.6, y + 0.3 * height - 0.15, end, y + 0.3 * height + 0.15)
         box(top, "Metal2", x - 0.05, y + height + 0.23, SWITCHES[gate] + 0.2, y + height + 0.53)
         via(top, SWITCHES[gate], y + height + 0.38, "Metal2", "Metal3")
         place(top, kit("ptap1", w="0.78u", l="0.78u"), x + 3.5, y - 1.4)

@@ -21,7 +21,6 @@ INPUT_COMMON_MODE = 0.55
 SOURCE_OHMS = 1000
 REFERENCE_OHMS = 10
 CLOCK_OHMS = 50
-OUTPUT_OHMS = 1000
 RECORD = 256
 SIGNAL_BIN = 3
 SETTLE = 16
@@ -100,8 +99,6 @@ def deck(stimulus, vdd, vddd, header, netlist, raw):
     outputs = [*(f"{name}{k}" for name in CONTROLS for k in reversed(range(18))), "chop",
                *(f"unit{k}" for k in reversed(range(5))), *(f"table{k}" for k in reversed(range(20))),
                *(f"index{k}" for k in reversed(range(5))), "table_valid"]
-    cells = {name: f"{name}_cell" for name in controls.split()}
-    resistors = "\n".join(f"r{name} {cell} {name} {OUTPUT_OHMS}" for name, cell in cells.items())
     instants = [start + k * step for start, count, step in STEP_WINDOWS for k in range(count)]
     breakpoints = " ".join(["0 0"] + [f"{instant:.5g} {(k % 2) * 1e-3:g}" for k, instant in enumerate(instants)] +
                            [f"{period:.6g} 0"])
@@ -172,11 +169,10 @@ asequencer [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split(
 * the 1 ns maximum step never cuts it. The sequencer's state still changes inside phi1, long
 * after phi2e has fallen.
 .model sequencer d_cosim simulation="./sequencer.so" delay=1.2n
-aoutputs [{" ".join("d_" + n for n in outputs)}] [{" ".join(cells.get(n, n) for n in outputs)}] to_levels
+* The bridge drives the DAC controls directly: a 1 kohm output cell into a switch gate and its
+* wire, about 5 fF, adds 5 ps to the 100 ps edge, and 72 nodes to every Newton iteration.
+aoutputs [{" ".join("d_" + n for n in outputs)}] [{" ".join(outputs)}] to_levels
 .model to_levels dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
-
-* the logic's output cells for the DAC controls, about 1 kohm each
-{resistors}
 
 .control
 save {saved}

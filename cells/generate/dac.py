@@ -43,24 +43,26 @@ def generate(sizes):
     for name in ("up", "dn", "upb", "dnb"):
         net.add("+ " + " ".join("%s%d" % (name, i) for i in numbers))
     net.add("+ vdda vssa")
+    net.add("* Every device has one finger: an extracted netlist keeps each finger as a device of its")
+    net.add("* own, and in the whole-circuit run each costs as much as a whole device.")
 
     # top plates
     net.add("")
     net.add("* top plates to vcmi in phi1 and to the summing nodes in phi2")
     net.add("* Every half of one side shares its top plate net and one pair of switches, because all")
     net.add("* halves of a side switch together and this saves 68 devices in the whole-circuit run.")
-    net.mos("MTP1", "n", "topp", "phi1e", "vcmi", "vssa", 8, 4, "18 halves settle in phi1")
-    net.mos("MTN1", "n", "topn", "phi1e", "vcmi", "vssa", 8, 4, "same as the positive side")
-    net.mos("MTP2", "n", "topp", "phi2e", "sump", "vssa", 8, 4, "under 100 ohm beside ota1")
-    net.mos("MTN2", "n", "topn", "phi2e", "sumn", "vssa", 8, 4, "same as the positive side")
+    net.mos("MTP1", "n", "topp", "phi1e", "vcmi", "vssa", 8, 1, "18 halves settle in phi1")
+    net.mos("MTN1", "n", "topn", "phi1e", "vcmi", "vssa", 8, 1, "same as the positive side")
+    net.mos("MTP2", "n", "topp", "phi2e", "sump", "vssa", 8, 1, "under 100 ohm beside ota1")
+    net.mos("MTN2", "n", "topn", "phi2e", "sumn", "vssa", 8, 1, "same as the positive side")
 
     # reference rails
     net.add("")
     net.add("* reference rails switched in phi2")
     net.add("* Each element reaches a rail through its own up or dn device in series with one of these,")
     net.add("* which gates every element with phi2 and breaks before the vcm switches make in phi1.")
-    net.mos("MRP", "p", "railp", "phi2b", "vrefp", "vdda", sizes["rail_p"], 8, "carries up to 17 halves")
-    net.mos("MRN", "n", "railn", "phi2", "vrefn", "vssa", sizes["rail_n"], 4, "carries up to 17 halves")
+    net.mos("MRP", "p", "railp", "phi2b", "vrefp", "vdda", sizes["rail_p"], 1, "carries up to 17 halves")
+    net.mos("MRN", "n", "railn", "phi2", "vrefn", "vssa", sizes["rail_n"], 1, "carries up to 17 halves")
 
     # rails on vcm
     net.add("")
@@ -68,10 +70,10 @@ def generate(sizes):
     net.add("* up and dn change in phi1, so a rail left floating at its reference would share its")
     net.add("* charge with a newly connected bottom plate and disturb the next phi2.")
     park = sizes["park"]
-    net.mos("MRPC", "n", "railp", "phi1", "vcm", "vssa", park, 2, "as the vcm gates of one half")
-    net.mos("MRPCB", "p", "railp", "phi1b", "vcm", "vdda", park, 2, "as above")
-    net.mos("MRNC", "n", "railn", "phi1", "vcm", "vssa", park, 2, "as above")
-    net.mos("MRNCB", "p", "railn", "phi1b", "vcm", "vdda", park, 2, "as above")
+    net.mos("MRPC", "n", "railp", "phi1", "vcm", "vssa", park, 1, "as the vcm gates of one half")
+    net.mos("MRPCB", "p", "railp", "phi1b", "vcm", "vdda", park, 1, "as above")
+    net.mos("MRNC", "n", "railn", "phi1", "vcm", "vssa", park, 1, "as above")
+    net.mos("MRNCB", "p", "railn", "phi1b", "vcm", "vdda", park, 1, "as above")
 
     # elements
     for i in numbers:
