@@ -123,37 +123,29 @@ via(group, B, 1.5, "Metal3", "Metal4")
 box(group, "Metal4", B - 0.31, 1.0, B + 0.31, 1.8)
 box(group, "Metal3", B - 0.15, 1.2, B + 0.15, 18.85)
 
+
+def switch(kind, width, y, bus, stub):
+    """One switch of the stack: source onto its bus, drain to the b line at the stub's height."""
+    mos(group, kind, width, 1, DEVICE, y)
+    tap_on_strip(group, strip(DEVICE, 0), BUSES[bus])
+    if stub < y:
+        box(group, "Metal1", DEVICE + 0.58, stub - 0.15, DEVICE + 0.74, y)
+    box(group, "Metal1", DEVICE + 0.58, stub - 0.15, B + 0.15, stub + 0.15)
+    via(group, B, stub, "Metal1", "Metal3")
+    box(group, "Metal2", B - 0.145, stub - 0.25, B + 0.145, stub + 0.25)
+
+
 # dn switch to railn, a minimum device: it carries one unit's charge in a fraction of phi2
-mos(group, "nmos", 0.5, 1, DEVICE, 2.6)
-tap_on_strip(group, strip(DEVICE, 0), BUSES["railn"])
-box(group, "Metal1", DEVICE + 0.58, 2.0, DEVICE + 0.74, 2.6)
-box(group, "Metal1", DEVICE + 0.58, 2.0, B + 0.15, 2.3)
-via(group, B, 2.15, "Metal1", "Metal3")
-box(group, "Metal2", B - 0.145, 1.9, B + 0.145, 2.4)
+switch("nmos", 0.5, 2.6, "railn", 2.15)
 box(group, "Metal2", CONTROL_B - 0.15, 3.28, DEVICE + 0.25, 3.58)
 via(group, CONTROL_B, 3.43, "Metal2", "Metal3")
 
-# vcm gate, n side
-mos(group, "nmos", 5.0, 1, DEVICE, 4.2)
-tap_on_strip(group, strip(DEVICE, 0), BUSES["vcm_low"])
-box(group, "Metal1", DEVICE + 0.58, 7.35, B + 0.15, 7.65)
-via(group, B, 7.5, "Metal1", "Metal3")
-box(group, "Metal2", B - 0.145, 7.25, B + 0.145, 7.75)
-
-# vcm gate, p side
-mos(group, "pmos", 5.0, 1, DEVICE, 12.6)
-tap_on_strip(group, strip(DEVICE, 0), BUSES["vcm_high"])
-box(group, "Metal1", DEVICE + 0.58, 15.85, B + 0.15, 16.15)
-via(group, B, 16.0, "Metal1", "Metal3")
-box(group, "Metal2", B - 0.145, 15.75, B + 0.145, 16.25)
+# vcm gates, both sides
+switch("nmos", 5.0, 4.2, "vcm_low", 7.5)
+switch("pmos", 5.0, 12.6, "vcm_high", 16.0)
 
 # up switch to railp, twice the dn switch for the hole mobility
-mos(group, "pmos", 1.0, 1, DEVICE, 19.2)
-tap_on_strip(group, strip(DEVICE, 0), BUSES["railp"])
-box(group, "Metal1", DEVICE + 0.58, 18.55, DEVICE + 0.74, 19.2)
-box(group, "Metal1", DEVICE + 0.58, 18.55, B + 0.15, 18.85)
-via(group, B, 18.7, "Metal1", "Metal3")
-box(group, "Metal2", B - 0.145, 18.45, B + 0.145, 18.95)
+switch("pmos", 1.0, 19.2, "railp", 18.7)
 box(group, "Metal2", DEVICE - 0.05, 20.38, CONTROL_A + 0.15, 20.68)
 via(group, CONTROL_A, 20.53, "Metal2", "Metal3")
 
