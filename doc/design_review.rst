@@ -405,8 +405,10 @@ Two faults were found in the first runs of the extracted DAC.
        recovery bench's deck).
    * - L2
      - minor
-     - The extracted array adds a systematic error to each element. At tt the elements lie
-       0.01 to 0.12% below the reference: the units of the row next to the centre (0 to 5)
+     - The extracted array adds a systematic error to each element. In the DAC charge bench of
+       the fresh-clone CI run of 2026-12-21 the elements lie within 0.14% of the reference at
+       every corner (0.12% below it to level with it at tt), with a spread of 0.036 to 0.044%
+       about their mean: the units of the row next to the centre (0 to 5)
        couple about 0.1 fF less from bottom plate to top plate, because their straps end at
        the MIM edge where the other side's straps begin, and the units next to the dummies
        couple less to their neighbours' top plates.

@@ -173,6 +173,22 @@ The bench asks ngspice for KLU in place of its default sparse solver. Both solve
 matrix, and in two 10-cycle runs started together at tt KLU took 10.5 s a cycle against 12.3 s
 with the same timepoints and iterations. The solver check with KLU printed 0.038 mV.
 
+The extracted DAC
+-----------------
+
+Since the DAC is drawn, the bench simulates the netlist that signoff extracts from its layout,
+with capacitance only (1138 wiring capacitors). The first extraction kept every finger of the
+multi-finger switches as a device of its own, 180 MOS devices against the schematic's 154. A
+275-cycle run at tt, alone on the machine after its first minute, took 6.18 s a cycle with the
+same iterations as before (925 a cycle against 933). Two 40-cycle runs started together, one
+with the extracted DAC and one with the schematic DAC of the previous release, took 281 s and
+264 s with the same iterations, 6.4% more for the extracted DAC, and a third 24-cycle run with
+all the wiring capacitors removed cost as much as the extracted one (173.6 s against 172.0 s).
+The cost was the 26 extra devices, not the wiring. Every switch of the DAC now has one finger
+in the schematic and the layout, the extraction has 154 devices, and in 24-cycle runs started
+together the extracted DAC took 157.6 s (22696 iterations) against 169.7 s (23070 iterations)
+for the schematic DAC of the previous release.
+
 Where it stands
 ---------------
 

@@ -74,17 +74,36 @@ cal_ratio 1.329 at ss_cold; the design-failure notes say what caused it.
 The sequencer's power is not in these figures yet (it needs the sequencer's flow). Over 256
 cycles even the ideal loop's SNDR scatters from 47 to 73 dB with the tone's phase, so these are
 functional figures; the specification's SNDR rows are judged on the real-number model, which is
-not built yet, and neither are the DAC layout and the sequencer's own bench and flow.
+not built yet, and neither are the sequencer's own bench and flow.
+
+## DAC layout
+
+![DAC layout](doc/dac_layout.png)
+
+The feedback DAC is drawn by `layout/dac.py` (`make layout` writes `build/gds/dac.gds`) and
+signed off on its own by `signoff run signoff/dac.toml`: zero DRC errors in the kit's deck, an
+LVS match, and the extracted netlist in every bench that holds the DAC. It is 159.0 um by
+148.4 um, 23,596 um2 with its supply rings and port stubs. The 36 unit halves fill a 6 x 6
+common-centroid grid inside a ring of 28 dummies tied to vssa, each element's two halves
+opposite each other about the centre, and every bottom plate reaches its switches through the
+same wiring. The switches sit in two banks above and below the array, the top-plate switches
+on the right and the reference rails on the left, inside a vssa and a vdda ring.
+
+| Figure (extracted layout, CI run of 2026-12-21) | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| dac_recovery: a unit made 10% larger, its extra charge against the reference over 10% | 0.9940 | 0.9962 | 0.9945 | 0.9933 | 0.8 to 1.2 |
 
 ## Use
 
 You need the machine's own tools: ngspice 45 with its co-simulation shims (d_cosim), Verilator
 and g++ for the whole-circuit bench, Icarus Verilog, GNU make, Python 3.11 and `signoff`, the project's sign-off command. Only a last line
 of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on
-the pending list. The Python packages (numpy, scipy, pytest) are installed by the commands below.
+the pending list. The Python packages (numpy, scipy, pytest, klayout) are installed by the commands
+below, and `make layout` needs `PDK_ROOT` to point at the kit.
 
 | Command | What it does |
 |---|---|
+| `make layout` | Draws the DAC with the kit's PCells into `build/gds/dac.gds` |
 | `make typ MODE=fast` | The whole modulator on transistors at the typical corner in fast mode, with the sequencer in d_cosim |
 | `make check` | Builds the sequencer, runs the Python tests (`python3 -m pytest tests`), then `signoff run` on every configuration in `signoff/` |
 | `make corners` | The block benches at every corner |
@@ -101,7 +120,8 @@ CI (`.ci/run`) installs what it needs and calls `make check`.
 | `cells/` | One SPICE subcircuit a file |
 | `benches/` | ngspice decks and the sequencer's d_cosim wrapper |
 | `rtl/` | The calibration sequencer |
-| `vernotch/` | Python: ideal loop, spectrum and SNDR, demodulator, correction, the whole-modulator bench |
-| `signoff/` | The configuration, the copied limits and the pending list |
-| `tests/` | Python tests and the sequencer replay harness; their inputs are made in the tests themselves |
+| `layout/` | The klayout.db script that draws the DAC |
+| `vernotch/` | Python: ideal loop, spectrum and SNDR, demodulator, correction, the whole-modulator and DAC recovery benches, plots |
+| `signoff/` | The configurations (the modulator, and the drawn DAC alone), the copied limits and the pending list |
+| `tests/` | Python tests and the sequencer replay harness; `tests/cases/` holds their own inputs, `tests/faults/` the planted faults |
 | `doc/` | Datasheet, design review table, design-failure notes |
