@@ -414,3 +414,12 @@ Two faults were found in the first runs of the extracted DAC.
        couple less to their neighbours' top plates.
      - Not changed; the calibration measures each element, and the figures are for the model.
      - The DAC charge bench on the extracted netlist at every corner.
+   * - L3
+     - minor
+     - With the extracted DAC in place of the schematic one, the whole-circuit runs of the
+       fresh-clone CI run of 2026-12-21 fit a resonator pole of 0.991 at ss_cold (0.993 before),
+       0.0007 inside the resonator_pole row, and read cal_ratio 0.958 at tt (0.992 before). The
+       extracted top plates carry 32 fF to vssa against the 40 fF estimated before, and each
+       bottom plate 13 fF against 5 fF. Which of these moves the fit was not run apart.
+     - Not changed; the row is met at every corner.
+     - Rows resonator_pole and cal_recovery on the whole-circuit bench at every corner.

@@ -26,11 +26,10 @@ bias halved.
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) and names the run that made it. The
-block figures come from `signoff sim signoff/vernotch.toml BENCH --corner C` on 2026-12-21, on
-the design of this release (the ota, integrator_step, startup and DAC benches after the
-resonator's swap switches took two timings and the DAC its complement controls). Rows that are not met or not built yet are in
-`signoff/pending`, with their reasons; CI runs every row again.
+The DAC is drawn, and every bench that holds it simulates its extracted netlist; the other
+blocks are schematics. Every figure names the run that made it. The block figures come from the
+fresh-clone `.ci/run` of 2026-12-21 on this release, which runs every bench at every corner.
+Rows that are not met or not built yet are in `signoff/pending`, with their reasons.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -38,7 +37,7 @@ resonator's swap switches took two timings and the DAC its complement controls).
 | Phase margin, each loop broken alone, worst (deg) | 74.7 | 88.9 | 79.2 | 66.8 | at least 60 |
 | Common-mode phase margin, worst (deg) | 62.1 | 71.2 | 63.2 | 60.7 | at least 45 |
 | Integrator settling to 0.1%, worst of three (ns) | 14.5 | 17.4 | 18.2 | 11.6 | at most 20 |
-| Integrator transfer against the ideal charge (%) | 0.29 | 0.37 | 0.19 | 0.33 | at most 0.5 |
+| Integrator transfer against the ideal charge (%) | 0.31 | 0.27 | 0.20 | 0.15 | at most 0.5 |
 | Resonator swap on the block | 0.994 | 0.995 | 0.997 | 1.006 | 0.9 to 1.1 |
 | Start-up common-mode error, worst of both settings (mV) | 21.2 | 24.7 | 15.7 | 28.4 | at most 50 |
 | Summation weights c1 / c2 (c3 equals c2) | 0.9998 / 0.2506 | 1.0008 / 0.2508 | 1.0002 / 0.2507 | 0.9999 / 0.2507 | within 1% |
@@ -47,32 +46,33 @@ resonator's swap switches took two timings and the DAC its complement controls).
 | Bootstrap on-resistance (ohm) | 89 | 131 | 134 | 76 | at most 300 |
 | Bootstrap device voltage, worst (V) | 1.330 | 1.414 | 1.325 | 1.393 | at most 1.5 |
 | Sampled input, deviation from a line (ppm) | 0.5 | 2.3 | 1.1 | 18.7 | at most 30 |
-| DAC controls after phi2e (ns) | 1.55 | 2.11 | 2.00 | 1.29 | at least 0 |
+| DAC controls after phi2e (ns) | 1.57 | 2.12 | 2.01 | 1.29 | at least 0 |
 
 Mismatch at tt over 30 fixed-seed samples: the comparator's offset at w has a sigma of 5.0 mV
-(limit 6 mV), and unit 0's charge over the reference's a sigma of 0.12% (limit 0.2%). The
+(limit 6 mV), and unit 0's charge over the reference's a sigma of 0.11% (limit 0.2%). The
 crossings of the ranges are in "Crossings of the specification's ranges" in doc/.
 
-The whole circuit on transistors, with the sequencer in d_cosim, 275 cycles in fast mode, from
-the fresh-clone `.ci/run` of 2026-12-21 on this release (8 cores, the four corners side by side):
+The whole circuit on transistors, with the extracted DAC and the sequencer in d_cosim, 275
+cycles in fast mode, from the same CI run (8 cores, the four corners side by side):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| sndr_db, OSR 16, planted 10% unit error | 62.1 | 47.2 | 63.1 | 47.4 | at least 40 (44 at tt) |
+| sndr_db, OSR 16, planted 10% unit error | 47.3 | 57.6 | 54.6 | 57.2 | at least 40 (44 at tt) |
 | The ideal loop for the same stimulus (dB) | 63.4 | 63.4 | 63.4 | 63.4 | |
-| cal_ratio | 0.992 | 1.002 | 0.975 | 1.041 | 0.8 to 1.2 |
-| Resonator pole k | 0.994 | 0.993 | 0.996 | 1.006 | 0.99 to 1.01 |
+| cal_ratio | 0.958 | 0.975 | 1.005 | 0.987 | 0.8 to 1.2 |
+| Resonator pole k | 0.994 | 0.991 | 0.995 | 1.006 | 0.99 to 1.01 |
 | Power, vdda and vddd (mW) | 3.058 | 1.697 | 2.360 | 4.853 | at most 3.2 at tt |
-| CPU a cycle (s) | 4.85 | 5.06 | 4.63 | 4.82 | 6 at tt |
+| CPU a cycle (s) | 6.25 | 6.57 | 6.19 | 6.33 | 6 at tt |
+| Newton iterations a cycle | 900 | 954 | 899 | 921 | |
 
-The CPU figures vary with the machine's speed: the next CI run of the same commit's deck, with
-the same iterations, took 6.31 to 6.91 s a cycle, and one run at tt alone on the otherwise idle
-machine took 5.36 s a cycle. The resonator's pole was 1.022 at tt and 1.049 at ss_cold in the
-previous release, which read
-cal_ratio 1.329 at ss_cold; the design-failure notes say what caused it.
+The CPU figures vary with the machine's speed. The runs with the extracted DAC need the same
+iterations as those with the schematic DAC (933 a cycle at tt), and in runs of both started
+together the extracted DAC took no more time an iteration ("Run time of the whole-circuit
+bench").
 
 The sequencer's power is not in these figures yet (it needs the sequencer's flow). Over 256
-cycles even the ideal loop's SNDR scatters from 47 to 73 dB with the tone's phase, so these are
+cycles even the ideal loop's SNDR scatters from 47 to 73 dB with the tone's phase (the same
+design with the schematic DAC read 62.1 dB at tt and 47.2 dB at ss_cold), so these are
 functional figures; the specification's SNDR rows are judged on the real-number model, which is
 not built yet, and neither are the sequencer's own bench and flow.
 
