@@ -187,21 +187,25 @@ all the wiring capacitors removed cost as much as the extracted one (173.6 s aga
 The cost was the 26 extra devices, not the wiring. Every switch of the DAC now has one finger
 in the schematic and the layout, the extraction has 154 devices, and in 24-cycle runs started
 together the extracted DAC took 157.6 s (22696 iterations) against 169.7 s (23070 iterations)
-for the schematic DAC of the previous release.
+for the schematic DAC of the previous release. Run one after the other on the otherwise idle
+machine, the same two 24-cycle decks took 127.2 s and 132.5 s.
 
 Where it stands
 ---------------
 
-The bench meets 6 s a cycle: a 275-cycle run at tt alone on the otherwise idle machine took
-5.36 s a cycle. The CPU time of the same run varies with the machine's speed: in the fresh-clone
-CI run of 2026-12-21 on 8 cores, with the four corners side by side, the 275-cycle runs took
-4.85 s a cycle at tt and 4.63 to 5.06 s at the other corners, and in the next CI run of the same
-deck, with the same timepoints and iterations, 6.31 to 6.91 s. The four corners then take 89 to
-125 CPU-minutes, and the block benches at every corner with the two mismatch rows about 42, so
-CI needs about 65 to 85 minutes on two cores against the 120 allowed. The solver check on this release printed 0.116 mV against 0.5 mV. The
-steps that got it there: the 38-device clock generator, the DAC without buffer chains and the
-smaller flash (1081 to 836 devices, 1465 to 1153 iterations a cycle), KLU (about 15%), the DAC's
-complement controls (11%), and the truncation tolerance of 28 with breakpoints across both clock
-edges (20% fewer iterations). Not kept: a 2 ns maximum step (2% fewer iterations), 14-device
-comparators (11%, for their offset), and the looser tolerances without the clock-edge
-breakpoints (runs stopped).
+With the extracted DAC the bench needs 900 iterations a cycle at tt (933 before) and no more
+CPU an iteration than with the schematic DAC. A 275-cycle run at tt alone on the machine on
+2026-12-21, on the release with the drawn DAC, took 6.14 s a cycle, above the 6 s budget, and
+the fresh-clone CI run of the same day, with the four corners side by side, 6.25 s at tt and
+6.19 to 6.57 s at the other corners. The machine ran slower that day than on the run that gave
+5.36 s a cycle: the previous release's deck, run alone for 24 cycles right after the 275-cycle
+run, took 4% more time an iteration than the new one. The four corners take 112 to 121
+CPU-minutes, the block benches at every corner with the two mismatch rows about 42 and the
+DAC's own configuration about 2, so CI needs about 80 to 85 minutes on two cores against the
+120 allowed. The 6 s budget is listed in ``signoff/pending`` until a run meets it. The steps
+that got it there: the 38-device clock generator, the DAC without buffer chains and the smaller
+flash (1081 to 836 devices, 1465 to 1153 iterations a cycle), KLU (about 15%), the DAC's
+complement controls (11%), the truncation tolerance of 28 with breakpoints across both clock
+edges (20% fewer iterations), and one finger for every DAC switch (the extracted netlist keeps
+154 devices). Not kept: a 2 ns maximum step (2% fewer iterations), 14-device comparators (11%,
+for their offset), and the looser tolerances without the clock-edge breakpoints (runs stopped).

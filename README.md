@@ -65,10 +65,11 @@ cycles in fast mode, from the same CI run (8 cores, the four corners side by sid
 | CPU a cycle (s) | 6.25 | 6.57 | 6.19 | 6.33 | 6 at tt |
 | Newton iterations a cycle | 900 | 954 | 899 | 921 | |
 
-The CPU figures vary with the machine's speed. The runs with the extracted DAC need the same
-iterations as those with the schematic DAC (933 a cycle at tt), and in runs of both started
-together the extracted DAC took no more time an iteration ("Run time of the whole-circuit
-bench").
+The CPU figures vary with the machine's speed. A 275-cycle run at tt alone on the same day
+took 6.14 s a cycle, above the 6 s budget, which stays in `signoff/pending`. The runs with the
+extracted DAC need no more iterations than those with the schematic DAC (933 a cycle at tt), and
+in runs of both on the same machine the extracted DAC took no more time an iteration ("Run time
+of the whole-circuit bench").
 
 The sequencer's power is not in these figures yet (it needs the sequencer's flow). Over 256
 cycles even the ideal loop's SNDR scatters from 47 to 73 dB with the tone's phase (the same
