@@ -66,21 +66,20 @@ def label(cell, layer, name, left, bottom, right, top):
     cell.shapes(layout.layer(*TEXT[layer])).insert(pya.DText(name, centre))
 
 
-def mos(cell, kind, width, fingers, x, y):
-    """A kit MOS with its gates strapped to one contact at the top left; returns the device's height."""
-    place(cell, kit(kind, w="%gu" % width, l="0.13u", ng=str(fingers)), x, y)
-    height = width / fingers
-    right = x + 0.47 + 0.51 * (fingers - 1)
-    box(cell, "GatPoly", x - 0.07, y + height + 0.18, right, y + height + 0.48)
+def mos(cell, kind, width, x, y):
+    """A one-finger kit MOS with its gate taken to a contact at the top left; returns its height."""
+    place(cell, kit(kind, w="%gu" % width, l="0.13u", ng="1"), x, y)
+    height = width
+    box(cell, "GatPoly", x - 0.07, y + height + 0.18, x + 0.47, y + height + 0.48)
     box(cell, "Cont", x, y + height + 0.25, x + 0.16, y + height + 0.41)
     box(cell, "Metal1", x - 0.05, y + height + 0.2, x + 0.25, y + height + 0.56)
     via(cell, x + 0.1, y + height + 0.38, "Metal1", "Metal2")
     return height
 
 
-def strip(x, finger):
-    """Centre of the source or drain strip left of finger (finger = fingers for the last strip)."""
-    return x + 0.15 + 0.51 * finger
+def strip(x, side):
+    """Centre of the source (0) or drain (1) strip of a device at x."""
+    return x + 0.15 + 0.51 * side
 
 
 def tap_on_strip(cell, x, y, top="Metal2"):
@@ -126,7 +125,7 @@ box(group, "Metal3", B - 0.15, 1.2, B + 0.15, 18.85)
 
 def switch(kind, width, y, bus, stub):
     """One switch of the stack: source onto its bus, drain to the b line at the stub's height."""
-    mos(group, kind, width, 1, DEVICE, y)
+    mos(group, kind, width, DEVICE, y)
     tap_on_strip(group, strip(DEVICE, 0), BUSES[bus])
     if stub < y:
         box(group, "Metal1", DEVICE + 0.58, stub - 0.15, DEVICE + 0.74, y)
@@ -219,7 +218,6 @@ via(top, -9.2, 3 * PITCH, "Metal5", "TopMetal1")
 box(top, "Metal5", -9.6, 3 * PITCH - 0.31, -0.5 * PITCH, 3 * PITCH + 0.31)
 
 
-
 def mirror(x, y):
     """The point of the lower half that matches (x, y) of the upper half."""
     return 2 * CENTRE - x, 2 * CENTRE - y
@@ -237,14 +235,9 @@ for name, height in BUSES.items():
 EDGE_TOP = BANK + TOP + 8.5
 EDGE_BOTTOM = mirror(0, EDGE_TOP)[1]
 for net, x in RISERS.items():
-    low = mirror(0, BANK + BUSES["railp" if net == "railp" else "railn"])[1]
-    high = EDGE_TOP if net in ("vcm", "phi1", "phi1b") else BANK + max(v for k, v in BUSES.items() if k.startswith(net))
-    if net == "railp":
-        low = mirror(0, BANK + BUSES["railp"])[1]
-    elif net == "railn":
-        low = mirror(0, BANK + BUSES["railn"])[1]
-    else:
-        low = mirror(0, BANK + max(v for k, v in BUSES.items() if k.startswith(net)))[1]
+    reach = max(height for name, height in BUSES.items() if name.startswith(net))
+    low = mirror(0, BANK + reach)[1]
+    high = EDGE_TOP if net in ("vcm", "phi1", "phi1b") else BANK + reach
     box(top, "Metal3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
     if high == EDGE_TOP:
         label(top, "Metal3", net, x - 0.2, high - 0.6, x + 0.2, high + 0.2)
@@ -312,7 +305,7 @@ PORT_LEFT = OUTER[0] - 6.0
 x = -24.0
 y = -2.0
 for kind, width, source, drain, gate in RAILS:
-    height = mos(top, kind, width, 1, x, y)
+    height = mos(top, kind, width, x, y)
     right = x + 0.81
     for net, k, height_of_line in ((source, 0, y + 0.25 * height), (drain, 1, y + 0.75 * height)):
         tap_on_strip(top, strip(x, k), height_of_line)
@@ -359,7 +352,7 @@ for plate, summing, base, side in (("topp", "sump", 52.0, 7 * PITCH), ("topn", "
     pads(top, DROP, side, ("Metal3", "Metal4"))
     box(top, "Metal2", DROP - 0.3, min(side, base) - 0.3, DROP + 0.3, max(side, base + 17.0) + 0.3)
     for y, source, gate in ((base, "vcmi", "phi1e"), (base + 11.0, summing, "phi2e")):
-        height = mos(top, "nmos", 8.0, 1, x, y)
+        height = mos(top, "nmos", 8.0, x, y)
         tap_on_strip(top, strip(x, 1), y + 0.7 * height)
         box(top, "Metal2", DROP - 0.3, y + 0.7 * height - 0.15, strip(x, 1) + 0.145, y + 0.7 * height + 0.15)
         tap_on_strip(top, strip(x, 0), y + 0.3 * height)
