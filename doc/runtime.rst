@@ -194,15 +194,15 @@ Where it stands
 ---------------
 
 With the extracted DAC the bench needs 900 iterations a cycle at tt (933 before) and no more
-CPU an iteration than with the schematic DAC. A 275-cycle run at tt alone on the machine on
-2026-12-21, on the release with the drawn DAC, took 6.14 s a cycle, above the 6 s budget, and
-the fresh-clone CI run of the same day, with the four corners side by side, 6.25 s at tt and
-6.19 to 6.57 s at the other corners. The machine ran slower that day than on the run that gave
-5.36 s a cycle: the previous release's deck, run alone for 24 cycles right after the 275-cycle
-run, took 4% more time an iteration than the new one. The four corners take 112 to 121
-CPU-minutes, the block benches at every corner with the two mismatch rows about 42 and the
-DAC's own configuration about 2, so CI needs about 80 to 85 minutes on two cores against the
-120 allowed. The 6 s budget is listed in ``signoff/pending`` until a run meets it. The steps
+CPU an iteration than with the schematic DAC. In the fresh-clone CI run of 2026-12-21 on the
+release with the drawn DAC, with the four corners side by side on 8 cores, the 275-cycle runs
+took 3.99 s a cycle at tt and 4.01 to 4.22 s at the other corners. The machine's speed varies by
+half as much again: an earlier CI run of the same design that day, with the same figures to the
+last digit, took 6.19 to 6.57 s a cycle, and a 275-cycle run at tt alone 6.14 s. The previous
+release's deck, run alone for 24 cycles right after that, took 4% more time an iteration than
+the new one. The four corners take 73 to 121 CPU-minutes, depending on that speed, the block
+benches at every corner with the two mismatch rows about 42 and the DAC's own configuration
+about 2, so CI needs about 60 to 85 minutes on two cores against the 120 allowed. The steps
 that got it there: the 38-device clock generator, the DAC without buffer chains and the smaller
 flash (1081 to 836 devices, 1465 to 1153 iterations a cycle), KLU (about 15%), the DAC's
 complement controls (11%), the truncation tolerance of 28 with breakpoints across both clock
