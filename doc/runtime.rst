@@ -199,7 +199,7 @@ release with the drawn DAC, with the four corners side by side on 8 cores, the 2
 took 3.99 s a cycle at tt and 4.01 to 4.22 s at the other corners. The machine's speed varies by
 half as much again: an earlier CI run of the same design that day, with the same figures to the
 last digit, took 6.19 to 6.57 s a cycle, and a 275-cycle run at tt alone 6.14 s. The previous
-release's deck, run alone for 24 cycles right after that, took 4% more time an iteration than
+release's deck, run alone for 24 cycles right after that, took 2.5% more time an iteration than
 the new one. The four corners take 73 to 121 CPU-minutes, depending on that speed, the block
 benches at every corner with the two mismatch rows about 42 and the DAC's own configuration
 about 2, so CI needs about 60 to 85 minutes on two cores against the 120 allowed. The steps
