@@ -408,12 +408,13 @@ reference, and the other units up to 0.15% low, while the schematic read them al
 1e-5. The bench parked every element but the one under test with all of its switches open, so
 those bottom plates floated in phi2 and coupled charge to the top plates through the tracks
 and bank wiring that run beside them (up to 3 fF from one track to the plate above it). Elements
-0 and 15 have their switches at the ends of the banks and one neighbour fewer. A capacitance
-model of the extracted netlist gave the same 0.8% with the plates floating and 0.12% with them
-driven. In the loop every element but the parked one is driven, so the bench now drives every
+0 and 15 have their switches at the ends of the banks and one neighbour fewer. A charge
+calculation on the extracted netlist's capacitances alone (a short script, not kept) gave the
+same 0.8% with the plates floating and 0.12% with them driven. In the loop every element but the parked one is driven, so the bench now drives every
 element in every cycle (the odd units rest at up, the others at dn) and measures each element's
-swing against a baseline cycle. The spread of the extracted elements is then 0.04% at tt. The
-recovery bench drives its elements the same way.
+swing against a baseline cycle. The spread of the extracted elements is then 0.036 to 0.044%
+over the corners in the fresh-clone CI run of 2026-12-21. The recovery bench drives its elements
+the same way.
 
 Recovery bench phases late
 --------------------------

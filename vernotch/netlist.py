@@ -95,7 +95,7 @@ def unit_halves(lines, span, unit):
     for side, indices in found.items():
         if len(indices) != 1:
             raise NetlistError(f"found {len(indices)} cap_cmim devices between top{side} and bottom{unit}{side} "
-                             f"in subcircuit dac, not 1")
+                               f"in subcircuit dac, not 1")
     return {side: indices[0] for side, indices in found.items()}
 
 

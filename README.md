@@ -86,7 +86,7 @@ not built yet, and neither are the sequencer's own bench and flow.
 The feedback DAC is drawn by `layout/dac.py` (`make layout` writes `build/gds/dac.gds`) and
 signed off on its own by `signoff run signoff/dac.toml`: zero DRC errors in the kit's deck, an
 LVS match, and the extracted netlist in every bench that holds the DAC. It is 159.0 um by
-148.4 um, 23,596 um2 with its supply rings and port stubs. The 36 unit halves fill a 6 x 6
+148.4 um, 23,596 um2 with its supply rings and port stubs (dac.area_um2 in the CI run). The 36 unit halves fill a 6 x 6
 common-centroid grid inside a ring of 28 dummies tied to vssa, each element's two halves
 opposite each other about the centre, and every bottom plate reaches its switches through the
 same wiring. The switches sit in two banks above and below the array, the top-plate switches
