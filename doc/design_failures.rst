@@ -426,3 +426,20 @@ later than in the loop. Lighter loads put every edge within 60 ps of the whole-c
 but the DAC's own configuration could not sign a row off on a clock generator that is not drawn
 (signoff judged dac_recovery as met on the schematic only). The bench now drives each phase from
 a 50 ohm source whose 0.3 ns edges sit where the clock generator puts them at tt.
+
+DAC fingers extracted as devices
+--------------------------------
+
+The first extraction of the drawn DAC held 180 MOS devices against the schematic's 154: Magic
+keeps each finger of a multi-finger switch (the top-plate switches, the reference rail switches
+and their parking gates) as a device of its own. In the whole-circuit run each finger costs as
+much as a whole device, and the run took 6.4% more CPU than with the schematic DAC for the same
+iterations. Every DAC switch now has one finger in the schematic and the layout, and the
+extraction has 154 devices.
+
+Reference rail switch too far from its well tie
+-----------------------------------------------
+
+With one finger, the 24 um PMOS that connects railp to vrefp runs 24 um along its gate, and
+KLayout's DRC found its far end more than 20 um from the well tie below it (LU.a). A second tie
+halfway up the device's well clears it.
