@@ -41,13 +41,14 @@ XM11 outp ib vdda vdda sg13_lv_pmos w=96u l=0.5u ng=60 as=32.64p ad=32.64p ps=23
 XM12 outn ib vdda vdda sg13_lv_pmos w=96u l=0.5u ng=60 as=32.64p ad=32.64p ps=232.8u pd=232.8u $ 60 units, slews the summation load
 
 * miller compensation
-* The summation's branch behind its transmission gate loads the output with a series RC.
-* A larger nulling resistor raises the loop's crossover into that load's phase drop: 26 squares
-* left 56 degrees at ff_hot, 34 squares 48.
-XRZ1 x1 z1 vssa rppd w=1u l=18u b=0 m=1 $ 18 squares, 72 degrees at ff_hot
-XRZ2 x2 z2 vssa rppd w=1u l=18u b=0 m=1 $ 18 squares, 72 degrees at ff_hot
-XCM1 z1 outp cap_cmim w=15u l=15u $ sets the unity-gain frequency, 180 MHz loop crossover at ff_hot
-XCM2 z2 outn cap_cmim w=15u l=15u $ sets the unity-gain frequency, 180 MHz loop crossover at ff_hot
+* The loop must hold in both phases: in phi2 with the summation's 2 pF branch on the output and a
+* feedback factor near 0.3, in phi1 with the integrating cap alone and a feedback factor near 1.
+* Above its zero the loop gain levels off at about gm1 Rz times the feedback factor, so a large
+* nulling resistor makes phi1 cross 0 dB again near 0.7 GHz (18 squares left 3 to 53 degrees).
+XRZ1 x1 z1 vssa rppd w=1u l=6.5u b=0 m=1 $ 6.5 squares, one crossing in each phase
+XRZ2 x2 z2 vssa rppd w=1u l=6.5u b=0 m=1 $ 6.5 squares, one crossing in each phase
+XCM1 z1 outp cap_cmim w=16u l=16u $ crossover 100 MHz in phi2 and 400 MHz in phi1 at tt, 62 degrees in slow mode at ff_hot
+XCM2 z2 outn cap_cmim w=16u l=16u $ crossover 100 MHz in phi2 and 400 MHz in phi1 at tt, 62 degrees in slow mode at ff_hot
 
 * switched-capacitor common-mode sense
 XCS1 outp cmfb cap_cmim w=8.1u l=8.1u $ well above the gate load

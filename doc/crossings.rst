@@ -40,11 +40,11 @@ run at the crossings.
 Results
 -------
 
-Every figure below is from the crossing runs of 2026-12-21 on the design with the two-latch
-resonator and ota1's 18-square nulling resistors (``make crossings``; the ota, integrator_step
-and startup benches were run again after ota1's change, and integrator_step and dac_charge again
-after the resonator's swap switches took two timings and the DAC its complement controls). Each
-row holds at every crossing.
+Every figure below is from the crossing runs of 2026-12-21 (``make crossings``; dac_charge was
+run again after the DAC took its complement controls), except the rows of the four benches that
+hold the OTAs and the resonator, which come from the crossing runs of 2026-12-22 on this release
+(``python3 -m vernotch.crossings ota integrator_step startup input_linearity``). Each row holds
+at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -55,39 +55,39 @@ row holds at every crossing.
      - ff_hot_wcs
      - Limit
    * - OTA gain, worst of three, osr32 low / high (dB)
-     - 64.6 / 66.9
-     - 62.5 / 65.8
-     - 66.9 / 69.1
+     - 63.8 / 66.4
+     - 62.3 / 65.8
+     - 66.7 / 69.0
      - at least 60
-   * - Phase margin, worst loop, osr32 low / high (deg)
-     - 95.1 / 83.7
-     - 74.5 / 72.0
-     - 66.4 / 76.6
+   * - Phase margin, worst loop in either clock phase, osr32 low / high (deg)
+     - 69.9 / 65.3
+     - 72.8 / 64.7
+     - 70.2 / 67.8
      - at least 60
    * - Common-mode phase margin, worst, osr32 low / high (deg)
-     - 71.9 / 64.3
-     - 64.8 / 59.2
-     - 70.0 / 65.9
+     - 63.7 / 58.2
+     - 57.7 / 52.9
+     - 63.7 / 57.2
      - at least 45
    * - Integrator settling, worst of three (ns)
-     - 11.3
-     - 12.1
-     - 17.0
+     - 13.4
+     - 10.9
+     - 12.4
      - at most 20
    * - Integrator transfer error (%)
-     - 0.14
-     - 0.20
-     - 0.11
+     - 0.15
+     - 0.19
+     - 0.10
      - at most 0.5
    * - Resonator swap on the block
-     - 0.991
+     - 0.992
      - 0.997
-     - 1.005
+     - 1.003
      - 0.9 to 1.1
    * - Start-up common-mode error, osr32 low / high (mV)
-     - 5.7 / 29.4
-     - 18.2 / 13.4
-     - 20.4 / 30.7
+     - 5.4 / 29.1
+     - 17.8 / 13.5
+     - 14.8 / 30.4
      - at most 50
    * - Comparator offset at w, nominal (mV)
      - 0.23
@@ -125,13 +125,13 @@ row holds at every crossing.
      - 1.393
      - at most 1.5
    * - Sampled input, third-order term
-     - -2.9e-6
-     - -1.5e-6
+     - -2.8e-6
+     - -1.1e-6
      - -3.1e-5
      - within 1.8e-4
    * - Sampled input, deviation from a line (ppm)
-     - 0.9
-     - 0.8
+     - 1.0
+     - 0.5
      - 8.5
      - at most 30
    * - DAC controls after phi2e (ns)
@@ -141,8 +141,9 @@ row holds at every crossing.
      - at least 0
 
 No block stopped working at a crossing, so no case is added to the configuration from these
-runs. The weakest margins are ota1's common-mode loop in slow mode at ff_hot_low (59 degrees)
-and the falling-edge clock gap at ff_hot_low (76 ps).
+runs. The weakest margins are ota1's common-mode loop in phase 2 in slow mode at ff_hot_low
+(52.9 degrees), its phase-1 differential loop in slow mode there (64.7 degrees) and the
+falling-edge clock gap at ff_hot_low (76 ps).
 
 A first pass of these runs repeated every mismatch sample of the comparator and DAC benches
 with mismatch off, so each sample gave the same figure; the crossing script now runs the

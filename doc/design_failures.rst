@@ -157,10 +157,14 @@ iterate during the strobe's fast edge. When the step then fails, ngspice cuts th
 eighth and retries from the failed iterate, not from the last good solution, because the OSDI
 model evaluates at the previous iterate, so every retry inherits the non-finite values until the
 step is too small. Loading the comparator nodes with wiring alone did not help (a run stopped at
-1.33 us). The bench now places breakpoints every 0.5 ns from 2 to 9 ns after each rising clock
+1.33 us). The bench then placed breakpoints every 0.5 ns from 2 to 9 ns after each rising clock
 edge, so the step across the strobe stays short and the iterates stay near the solution. Runs
-with these breakpoints passed every earlier stop, and 275-cycle runs finish at all four
-corners, at about 9% more Newton iterations.
+with these breakpoints passed every earlier stop, at about 9% more Newton iterations.
+
+After the OTAs were compensated again, a run at ss_cold stopped the same way at 9.68478 us
+(cycle 193), 9.78 ns after the clock edge, while comparator 12's output had just begun to rise
+from a slow decision. At ss_cold the comparator outputs pass mid-rail 9.2 to 10.6 ns after the
+edge, so the window now runs from 2 to 12 ns.
 
 Clock phases overlapped in their tails
 --------------------------------------
@@ -206,8 +210,9 @@ Nulling resistor too large
 
 With a nulling resistor of 50 to 55 squares in ota2 the step settled fast, but in the ota bench
 the loop gain flattened near 6 dB from 50 to 300 MHz and crossed 0 dB again at 600 MHz with 7.6
-degrees of margin at ss_cold. The resistor is now 11 squares in ota1 and 34 in ota2, with 144
-and 42 um2 of Miller capacitance, and every ota bench run shows one crossing.
+degrees of margin at ss_cold. The resistor was then set to 11 squares in ota1 and 34 in ota2,
+with 144 and 42 um2 of Miller capacitance, and every ota bench run of the phase-2 loops showed
+one crossing. The same flat loop gain came back in phase 1 ("Integrator 2 rang in phase 1").
 
 Shared cascode gate cost common-mode phase
 ------------------------------------------
@@ -319,8 +324,9 @@ the loops couple through the summation's held node. Changing only the resonator'
 moved ota1's margin at ff_hot from 72.6 to 56.0 degrees. Broken alone, ota1's loop had 56.2
 degrees at ff_hot, so the bench now breaks one loop at a time. A larger nulling resistor pushed
 the crossover further into the summation load's phase drop (34 squares gave 48 degrees), so
-ota1 now has 18 squares and 15 um Miller caps, which give 72.5 degrees at ff_hot with a 180 MHz
-crossover. Integrator 1 then settles in 17.4 ns at ss_cold, against 15.9 ns before.
+ota1 was given 18 squares and 15 um Miller caps, which gave 72.5 degrees at ff_hot with a 180 MHz
+crossover in phase 2. Integrator 1 then settled in 17.4 ns at ss_cold, against 15.9 ns before.
+Both OTAs were compensated again for the phase-1 loop ("Integrator 2 rang in phase 1").
 
 DAC control lost by the co-simulation
 -------------------------------------
@@ -443,3 +449,69 @@ Reference rail switch too far from its well tie
 With one finger, the 24 um PMOS that connects railp to vrefp runs 24 um along its gate, and
 KLayout's DRC found its far end more than 20 um from the well tie below it (LU.a). A second tie
 halfway up the device's well clears it.
+
+Integrator 2 rang in phase 1
+----------------------------
+
+The ota bench linearised each OTA only in its phase-2 network. In the integrator_step bench with
+the phase 1 after its step held for 200 ns (20 ps steps), integrator 2 held at +0.35 V
+oscillated with a steady 364 mV peak-to-peak at tt, 360 mV at ff_hot and 145 mV at ss_cold, and
+decayed at ss_hot. In phase 1 the integrating cap alone closes each loop, with a feedback factor
+near 1, and the summation's branch is off the output. Above the nulling zero the loop gain
+levels off at about gm1 Rz times the feedback factor, about 10 dB with 48 squares in ota2 (gm1
+Rz 3.6) and 18 in ota1 (4.2), so the loop crossed 0 dB near 0.7 to 0.9 GHz, where the first-
+stage and nulling nodes add their lag (0.63 to 0.89 GHz at tt). Once the bench held phase 1 as
+well, the phase-1 margins read 2.7 to 52.7 degrees for ota1, 1.6 to 17.2 for integrator 2 and
+3.9 to 31.9 for the resonator over the corners and both bias settings.
+
+The nulling resistors are now 6.5 squares (ota1) and 14 squares (ota2), which lowers the floor
+so that each phase-1 loop crosses 0 dB once, and the Miller caps 16 um and 9.5 um square.
+Attempts, each run with the ota and integrator_step benches:
+
+1. ota2 8 to 12 squares with 8 um caps (fast mode at tt, ff_hot and ss_cold): ota2's loops
+   at 54.5 to 74.5 degrees in both phases, but the common-mode margin fell to 52 degrees and
+   the resonator's phase-1 loop to 54.5 degrees at ff_hot.
+2. ota2 12 squares with 9 um caps and ota1 6 squares with 15 um caps: integrator 2 settled in
+   9.6 ns at ss_cold against 13.2 ns, but ota1 had 59.6 and 56.1 degrees in slow mode at ff_hot,
+   and with ota2 so the resonator's phase-1 loop had 59.3 degrees in slow mode at ss_cold_bcs.
+3. ota2 12 squares with 10 um caps: ota2's loops above 67 degrees in slow mode at ff_hot,
+   ff_hot_low and ss_cold_bcs, but integrator 2 took 17 to 18 ns at ss_cold and ss_hot, with a
+   2.8 ns tail. ota1 17 um caps: 66 degrees in slow mode at ff_hot, but integrator 1 took
+   19.6 ns at ss_cold.
+
+In the ``signoff sim`` and crossing runs of 2026-12-22 the values kept hold every loop at 62.1
+degrees or more in both phases at the four corners and 64.7 or more at the three crossings, each
+with one crossing of 0 dB. In the same integrator_step deck with phase 1 held for 200 ns, run
+the same day at the four corners on the final cells, every output moves by under 0.001 mV
+peak-to-peak in each 20 ns window from 20 ns into the hold on.
+
+Resonator swap short after the compensation change
+--------------------------------------------------
+
+With the OTAs compensated for both phases, the whole circuit fitted a resonator pole of 0.9862
+at ss_cold against the row's 0.99 (0.9924 at tt, 0.9913 at ss_hot, 1.005 at ff_hot), and the
+block's swap figure fell from 0.995 to 0.993 at ss_cold. Read from the run's waveforms, the
+resonator's output after each phase-1 swap was 0.9886 times its value before it at ss_cold, and
+phase 2 lost only 0.2% more. In the block deck at ss_cold the caps' summing-node side (keep)
+opened 0.35 ns after phi2e fell, while the kick of the other phi2e switches had already moved
+the summing nodes apart by about 2 mV for 0.35 V out; the loop, with its 100 MHz crossover,
+could not pull them back in that time, and the difference carried across the swap. The smaller
+nulling resistor let more of that kick through: with the same Miller caps, ota2 at 10, 14, 20,
+28 and 48 squares gave swap figures of 0.9921, 0.9928, 0.9935, 0.9941 and 0.9947 at ss_cold.
+
+The early controls of the swap switches now have 4 um pull-downs and 8 um pull-ups in place of
+1 um and 2 um, and open the summing-node side 0.27 ns after phi2e at ss_cold. Attempts, each on
+the integrator_step deck that signoff writes, at ss_cold and ff_hot:
+
+1. ota2's nulling resistor at 20 or 28 squares: 0.9935 and 0.9941 at ss_cold, short of the old
+   design's 0.995; these were not run on the ota bench, since above about 1/gm1 (13.5 squares
+   at tt) the phase-1 loop gain levels off above 0 dB, as in the note above.
+2. a-side swap switches of 4 um in place of 8 um, less charge of their own: 0.9956 at ss_cold
+   but 1.0046 at ff_hot, and the resonator settled 1 ns later.
+3. early-control devices two, three, four and six times as wide: 0.9953, 0.9962, 0.9966 and
+   0.9971 at ss_cold, 1.0030, 1.0027, 1.0026 and 1.0026 at ff_hot. Four times is kept.
+
+In the ``signoff sim`` runs of 2026-12-22 the whole circuit now fits a pole of 0.9979 (tt),
+0.9973 (ss_cold), 0.9965 (ss_hot) and 1.0039 (ff_hot), with a phase-1 swap of 0.9997 at
+ss_cold, and the block's swap figure reads 0.996 to 1.003 at the four corners and 0.9924 to
+1.0029 at the three crossings.

@@ -254,6 +254,13 @@ Each was run on a block bench that fails on the earlier design, and is now a row
        queued inputs, flip-flops hand the decisions to the sequencer 13 ns into phi1, and the
        bench fails any run whose DAC controls differ from the ring mapping of the code.
      - The whole-circuit bench at every corner.
+   * - B12
+     - serious
+     - Held in phi1, integrator 2 oscillated (364 mV peak-to-peak at tt). The unmeasured
+       phase-1 loops had 2 to 53 degrees.
+     - Nulling resistors of 6.5 and 14 squares, Miller caps resized, resonator swap controls
+       widened.
+     - Row ota_stability, in both phases.
 
 Review of the architecture changes
 ----------------------------------

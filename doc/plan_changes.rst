@@ -143,12 +143,15 @@ in phi1 while both rails sit on vcm.
 Breakpoints across the strobe and the clock edges
 -------------------------------------------------
 
-The whole-circuit bench places breakpoints every 0.5 ns from 2 to 9 ns after each rising clock
-edge, so the step stays short while the comparators decide. Without them a Newton iterate went
-non-finite at a strobe and the run stopped (see the design-failure notes). They cost about 9%
-more Newton iterations. It also places breakpoints every 0.25 ns from 0.25 to 1.75 ns and from
-24.75 to 27.5 ns after each rising edge, across both clock edges, which lets it run with an XSPICE
-truncation tolerance of 28: without them, runs at that tolerance stopped while phi2 rose.
+The whole-circuit bench places breakpoints every 0.5 ns from 2 to 12 ns after each rising clock
+edge, so the step stays short while the comparators decide, which at ss_cold takes until 9.2 to
+10.6 ns after the edge. Without them a Newton iterate went non-finite at a strobe and the run
+stopped (see the design-failure notes). From 2 to 9 ns they cost about 9% more Newton
+iterations; taking the window on to 12 ns took a 275-cycle run at tt from 888 to 932 iterations
+a cycle (runs of 2026-12-22 on the same cells). It also places breakpoints every 0.25 ns from
+0.25 to 1.75 ns and from 24.75 to 27.5 ns after each rising edge, across both clock edges, which
+lets it run with an XSPICE truncation tolerance of 28: without them, runs at that tolerance
+stopped while phi2 rose.
 
 DAC layout
 ----------

@@ -193,19 +193,19 @@ machine, the same two 24-cycle decks took 127.2 s and 132.5 s.
 Where it stands
 ---------------
 
-With the extracted DAC the bench needs 900 iterations a cycle at tt (933 before) and no more
-CPU an iteration than with the schematic DAC. In the fresh-clone CI run of 2026-12-21 on the
-release with the drawn DAC, with the four corners side by side on 8 cores, the 275-cycle runs
-took 3.99 s a cycle at tt and 4.01 to 4.22 s at the other corners. The machine's speed varies by
-half as much again: an earlier CI run of the same design that day, with the same figures to the
-last digit, took 6.19 to 6.57 s a cycle, and a 275-cycle run at tt alone 6.14 s. The previous
-release's deck, run alone for 24 cycles right after that, took 2.5% more time an iteration than
-the new one. The four corners take 73 to 121 CPU-minutes, depending on that speed, the block
-benches at every corner with the two mismatch rows about 42 and the DAC's own configuration
-about 2, so CI needs about 60 to 85 minutes on two cores against the 120 allowed. The steps
-that got it there: the 38-device clock generator, the DAC without buffer chains and the smaller
-flash (1081 to 836 devices, 1465 to 1153 iterations a cycle), KLU (about 15%), the DAC's
-complement controls (11%), the truncation tolerance of 28 with breakpoints across both clock
-edges (20% fewer iterations), and one finger for every DAC switch (the extracted netlist keeps
-154 devices). Not kept: a 2 ns maximum step (2% fewer iterations), 14-device comparators (11%,
-for their offset), and the looser tolerances without the clock-edge breakpoints (runs stopped).
+With the extracted DAC and the strobe window taken on to 12 ns, the bench needs 944 iterations a
+cycle at tt and 960 to 1004 at the other corners. In the ``signoff sim`` runs of 2026-12-22 on
+this release, with the four corners side by side on 8 cores and the block benches beside them,
+the 275-cycle runs took 3.95 s a cycle at tt and 3.89 to 4.08 s at the other corners (1080 to
+1132 s of CPU each). The machine's speed varies by half as much again: two CI runs of the
+earlier design on 2026-12-21, with the same figures to the last digit, took 3.99 to 4.22 and
+6.19 to 6.57 s a cycle. At the slower speed (about 7 ms an iteration) the four corners would
+take about 125 CPU-minutes, the block benches at every corner with the two mismatch rows about
+42 and the DAC's own configuration about 2, so CI needs about 60 to 85 minutes on two cores
+against the 120 allowed. The steps that got it there: the 38-device clock generator, the DAC
+without buffer chains and the smaller flash (1081 to 836 devices, 1465 to 1153 iterations a
+cycle), KLU (about 15%), the DAC's complement controls (11%), the truncation tolerance of 28
+with breakpoints across both clock edges (20% fewer iterations), and one finger for every DAC
+switch (the extracted netlist keeps 154 devices). Not kept: a 2 ns maximum step (2% fewer
+iterations), 14-device comparators (11%, for their offset), and the looser tolerances without
+the clock-edge breakpoints (runs stopped).

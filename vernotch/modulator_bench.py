@@ -38,7 +38,7 @@ CONTROLS = ("up", "dn", "upb", "dnb")
 SOLVER = os.environ.get("VERNOTCH_SOLVER", "reltol=1e-3 xtrtol=28 rshunt=1e10 itl4=40 klu")
 MAX_STEP = os.environ.get("VERNOTCH_MAX_STEP", "1n")
 # step windows after each rising clock edge: first instant, count and spacing, in seconds
-STEP_WINDOWS = ((0.25e-9, 7, 0.25e-9), (2e-9, 15, 0.5e-9), (24.75e-9, 12, 0.25e-9))
+STEP_WINDOWS = ((0.25e-9, 7, 0.25e-9), (2e-9, 21, 0.5e-9), (24.75e-9, 12, 0.25e-9))
 STATISTICS = {"timepoints": "Accepted timepoints", "rejected": "Rejected timepoints",
               "iterations": "Transient iterations"}
 
@@ -134,7 +134,7 @@ rinn inn_source inn {SOURCE_OHMS}
 * The kit's PSP model has no Newton limiting, and ngspice starts each retry of a failed step from
 * the failed iterate for such a model, so a latch or a clock edge that switches inside one long
 * step can send the solution to NaN for good. Breakpoints every 0.25 ns through both clock edges
-* and every 0.5 ns from 2 to 9 ns after each rising edge keep the steps short wherever that can
+* and every 0.5 ns from 2 to 12 ns after each rising edge keep the steps short wherever that can
 * happen.
 vsteps steps 0 pwl({breakpoints}) r=0 td={stimulus.edge(0) - 100e-12:.6g}
 rsteps steps 0 1meg

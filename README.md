@@ -27,26 +27,29 @@ bias halved.
 ## Results
 
 The DAC is drawn, and every bench that holds it simulates its extracted netlist; the other
-blocks are schematics. Every figure names the run that made it. The block figures come from the
-fresh-clone `.ci/run` of 2026-12-21 on this release, which runs every bench at every corner (run
-twice that day, with the same figures to the last digit).
+blocks are schematics. Every figure names the run that made it. The rows of the four benches
+that hold the OTAs and the resonator (ota, integrator_step, startup, input_linearity) come from
+`signoff sim` runs of 2026-12-22 on this release, one at each corner. The other block figures
+come from the fresh-clone `.ci/run` of 2026-12-21, which ran every bench at every corner (twice
+that day, with the same figures to the last digit); none of those benches holds an OTA or the
+resonator, and none has changed since.
 Rows that are not met or not built yet are in `signoff/pending`, with their reasons.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| OTA DC gain, worst of three, both bias settings (dB) | 67.2 | 66.6 | 63.3 | 65.4 | at least 60 |
-| Phase margin, each loop broken alone, worst (deg) | 74.7 | 88.9 | 79.2 | 66.8 | at least 60 |
-| Common-mode phase margin, worst (deg) | 62.1 | 71.2 | 63.2 | 60.7 | at least 45 |
-| Integrator settling to 0.1%, worst of three (ns) | 14.5 | 17.4 | 18.2 | 11.6 | at most 20 |
-| Integrator transfer against the ideal charge (%) | 0.31 | 0.27 | 0.20 | 0.15 | at most 0.5 |
-| Resonator swap on the block | 0.994 | 0.995 | 0.997 | 1.006 | 0.9 to 1.1 |
-| Start-up common-mode error, worst of both settings (mV) | 21.2 | 24.7 | 15.7 | 28.4 | at most 50 |
+| OTA DC gain, worst of three, both bias settings (dB) | 66.7 | 66.0 | 62.8 | 65.0 | at least 60 |
+| Phase margin, each loop broken alone in each clock phase, worst (deg) | 67.2 | 72.7 | 70.7 | 62.1 | at least 60 |
+| Common-mode phase margin, worst (deg) | 54.4 | 61.3 | 55.3 | 54.0 | at least 45 |
+| Integrator settling to 0.1%, worst of three (ns) | 11.9 | 18.5 | 17.9 | 9.3 | at most 20 |
+| Integrator transfer against the ideal charge (%) | 0.32 | 0.26 | 0.19 | 0.12 | at most 0.5 |
+| Resonator swap on the block | 0.996 | 0.996 | 0.997 | 1.003 | 0.9 to 1.1 |
+| Start-up common-mode error, worst of both settings (mV) | 21.3 | 24.4 | 16.1 | 28.0 | at most 50 |
 | Summation weights c1 / c2 (c3 equals c2) | 0.9998 / 0.2506 | 1.0008 / 0.2508 | 1.0002 / 0.2507 | 0.9999 / 0.2507 | within 1% |
 | Flash threshold error, worst of top, middle, bottom (LSB) | 0.008 | 0.039 | 0.102 | 0.039 | within 0.15 |
 | Clock gaps, rising / falling edge (ns) | 0.211 / 0.131 | 0.290 / 0.197 | 0.233 / 0.145 | 0.153 / 0.082 | at least 0 |
 | Bootstrap on-resistance (ohm) | 89 | 131 | 134 | 76 | at most 300 |
 | Bootstrap device voltage, worst (V) | 1.330 | 1.414 | 1.325 | 1.393 | at most 1.5 |
-| Sampled input, deviation from a line (ppm) | 0.5 | 2.3 | 1.1 | 18.7 | at most 30 |
+| Sampled input, deviation from a line (ppm) | 0.6 | 2.2 | 1.2 | 20.0 | at most 30 |
 | DAC controls after phi2e (ns) | 1.57 | 2.12 | 2.01 | 1.29 | at least 0 |
 
 Mismatch at tt over 30 fixed-seed samples: the comparator's offset at w has a sigma of 5.0 mV
@@ -54,27 +57,27 @@ Mismatch at tt over 30 fixed-seed samples: the comparator's offset at w has a si
 crossings of the ranges are in "Crossings of the specification's ranges" in doc/.
 
 The whole circuit on transistors, with the extracted DAC and the sequencer in d_cosim, 275
-cycles in fast mode, from the same CI run (8 cores, the four corners side by side):
+cycles in fast mode, from `signoff sim` runs of 2026-12-22 on this release (8 cores, the four
+corners side by side with the block benches beside them):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| sndr_db, OSR 16, planted 10% unit error | 47.3 | 57.6 | 54.6 | 57.2 | at least 40 (44 at tt) |
+| sndr_db, OSR 16, planted 10% unit error | 56.9 | 57.0 | 46.9 | 57.2 | at least 40 (44 at tt) |
 | The ideal loop for the same stimulus (dB) | 63.4 | 63.4 | 63.4 | 63.4 | |
-| cal_ratio | 0.958 | 0.975 | 1.005 | 0.987 | 0.8 to 1.2 |
-| Resonator pole k | 0.994 | 0.991 | 0.995 | 1.006 | 0.99 to 1.01 |
-| Power, vdda and vddd (mW) | 3.058 | 1.697 | 2.360 | 4.853 | at most 3.2 at tt |
-| CPU a cycle (s) | 3.99 | 4.22 | 4.01 | 4.09 | 6 at tt |
-| Newton iterations a cycle | 900 | 954 | 899 | 921 | |
+| cal_ratio | 1.0054 | 0.9993 | 0.9326 | 1.0175 | 0.8 to 1.2 |
+| Resonator pole k | 0.9979 | 0.9973 | 0.9965 | 1.0039 | 0.99 to 1.01 |
+| Power, vdda and vddd (mW) | 3.0625 | 1.7015 | 2.3652 | 4.8604 | at most 3.2 at tt |
+| CPU a cycle (s) | 3.95 | 4.08 | 4.01 | 3.89 | 6 at tt |
+| Newton iterations a cycle | 944 | 1004 | 961 | 960 | |
 
-The CPU figures vary with the machine's speed, by half as much again on the same day: an
-earlier CI run of the same design gave the same figures to the last digit at 6.19 to 6.57 s a
-cycle, and a 275-cycle run at tt alone took 6.14 s. The runs with the extracted DAC need no more
-iterations than those with the schematic DAC (933 a cycle at tt), and in runs of both on the
-same machine the extracted DAC took no more time an iteration ("Run time of the whole-circuit
-bench").
+The CPU figures vary with the machine's speed, by half as much again on the same day: a CI run
+of the earlier design on 2026-12-21 took 3.99 to 4.22 s a cycle, and another of the same design
+that day, with the same figures to the last digit, 6.19 to 6.57 s. The bench places breakpoints
+from 2 to 12 ns after each rising edge, where the comparators decide ("Breakpoints across the
+strobe and the clock edges" in the plan changes), and needs 944 iterations a cycle at tt.
 
 The sequencer's power is not in these figures yet (it needs the sequencer's flow). Over 256
-cycles even the ideal loop's SNDR scatters from 47 to 73 dB with the tone's phase (the same
+cycles even the ideal loop's SNDR scatters from 47 to 73 dB with the tone's phase (an earlier
 design with the schematic DAC read 62.1 dB at tt and 47.2 dB at ss_cold), so these are
 functional figures; the specification's SNDR rows are judged on the real-number model, which is
 not built yet, and neither are the sequencer's own bench and flow.
