@@ -43,8 +43,8 @@ XM12 outn ib vdda vdda sg13_lv_pmos w=96u l=0.5u ng=60 as=32.64p ad=32.64p ps=23
 * miller compensation
 * The loop must hold in both phases: in phi2 with the summation's 2 pF branch on the output and a
 * feedback factor near 0.3, in phi1 with the integrating cap alone and a feedback factor near 1.
-* Above its zero the loop gain levels off at about gm1 Rz times the feedback factor, so a large
-* nulling resistor makes phi1 cross 0 dB again near 0.7 GHz (18 squares left 3 to 53 degrees).
+* Above its zero the loop gain levels off at about gm1 Rz times the feedback factor, so the
+* nulling resistor stays below 1/gm1, or phi1 crosses 0 dB again near 0.7 GHz, where x1 and z lag.
 XRZ1 x1 z1 vssa rppd w=1u l=6.5u b=0 m=1 $ 6.5 squares, one crossing in each phase
 XRZ2 x2 z2 vssa rppd w=1u l=6.5u b=0 m=1 $ 6.5 squares, one crossing in each phase
 XCM1 z1 outp cap_cmim w=16u l=16u $ crossover 100 MHz in phi2 and 400 MHz in phi1 at tt, 62 degrees in slow mode at ff_hot

@@ -42,8 +42,8 @@ XM12 outn ib vdda vdda sg13_lv_pmos w=41.6u l=0.5u ng=26 as=14.144p ad=14.144p p
 
 * miller compensation
 * As in ota1, the loop must hold in phi2 with the summation's 0.5 pF branch and in phi1 with the
-* integrating cap alone. 48 squares, which set the zero near the phi2 output pole, left the phi1
-* loop flat at about gm1 Rz up to 0.9 GHz with 2 to 17 degrees of margin.
+* integrating cap alone, so the nulling resistor stays near 1/gm1 (3.5 kohm at tt). A larger one
+* also lets more of the phi2e kick through to the resonator's swap.
 XRZ1 x1 z1 vssa rppd w=1u l=14u b=0 m=1 $ 14 squares, gm1 Rz near 1
 XRZ2 x2 z2 vssa rppd w=1u l=14u b=0 m=1 $ 14 squares, gm1 Rz near 1
 XCM1 z1 outp cap_cmim w=9.5u l=9.5u $ 90 to 100 MHz crossover in phi2, 280 to 350 MHz in phi1 at tt; weakest the resonator's phi1 loop, 65 degrees at ss_cold_bcs

@@ -72,7 +72,7 @@ XYKP y yb vdda vdda sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u 
 * them: the loop can't recover that fast, and the difference left on the summing nodes
 * carries across when the caps swap, as an error of the swap that grows with the output.
 * keep = phi1e and m or phi2e and y
-XKO1N keep phi1b ko1 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ opens the summing side 0.27 ns after phi2e at ss_cold
+XKO1N keep phi1b ko1 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ opens the summing side 0.29 ns after phi2e at ss_cold
 XKO2N keep mb ko1 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as above
 XKO3N ko1 phi2b vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as above
 XKO4N ko1 yb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as above

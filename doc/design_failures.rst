@@ -483,7 +483,9 @@ In the ``signoff sim`` and crossing runs of 2026-12-22 the values kept hold ever
 degrees or more in both phases at the four corners and 64.7 or more at the three crossings, each
 with one crossing of 0 dB. In the same integrator_step deck with phase 1 held for 200 ns, run
 the same day at the four corners on the final cells, every output moves by under 0.001 mV
-peak-to-peak in each 20 ns window from 20 ns into the hold on.
+peak-to-peak in each 20 ns window from 20 ns into the hold on. In the whole-circuit runs of the
+fresh-clone CI run of the same day, no state of the loop filter moves by more than 0.1 mV
+peak-to-peak from 12 to 24 ns into any phase 1, at any corner.
 
 Resonator swap short after the compensation change
 --------------------------------------------------
@@ -500,7 +502,7 @@ nulling resistor let more of that kick through: with the same Miller caps, ota2 
 28 and 48 squares gave swap figures of 0.9921, 0.9928, 0.9935, 0.9941 and 0.9947 at ss_cold.
 
 The early controls of the swap switches now have 4 um pull-downs and 8 um pull-ups in place of
-1 um and 2 um, and open the summing-node side 0.27 ns after phi2e at ss_cold. Attempts, each on
+1 um and 2 um, and open the summing-node side 0.29 ns after phi2e at ss_cold. Attempts, each on
 the integrator_step deck that signoff writes, at ss_cold and ff_hot:
 
 1. ota2's nulling resistor at 20 or 28 squares: 0.9935 and 0.9941 at ss_cold, short of the old

@@ -194,18 +194,17 @@ Where it stands
 ---------------
 
 With the extracted DAC and the strobe window taken on to 12 ns, the bench needs 944 iterations a
-cycle at tt and 960 to 1004 at the other corners. In the ``signoff sim`` runs of 2026-12-22 on
-this release, with the four corners side by side on 8 cores and the block benches beside them,
-the 275-cycle runs took 3.95 s a cycle at tt and 3.89 to 4.08 s at the other corners (1080 to
-1132 s of CPU each). The machine's speed varies by half as much again: two CI runs of the
-earlier design on 2026-12-21, with the same figures to the last digit, took 3.99 to 4.22 and
-6.19 to 6.57 s a cycle. At the slower speed (about 7 ms an iteration) the four corners would
-take about 125 CPU-minutes, the block benches at every corner with the two mismatch rows about
-42 and the DAC's own configuration about 2, so CI needs about 60 to 85 minutes on two cores
-against the 120 allowed. The steps that got it there: the 38-device clock generator, the DAC
-without buffer chains and the smaller flash (1081 to 836 devices, 1465 to 1153 iterations a
-cycle), KLU (about 15%), the DAC's complement controls (11%), the truncation tolerance of 28
-with breakpoints across both clock edges (20% fewer iterations), and one finger for every DAC
-switch (the extracted netlist keeps 154 devices). Not kept: a 2 ns maximum step (2% fewer
-iterations), 14-device comparators (11%, for their offset), and the looser tolerances without
-the clock-edge breakpoints (runs stopped).
+cycle at tt and 960 to 1004 at the other corners. In the fresh-clone CI run of 2026-12-22 on
+this release, with the four corners side by side on 8 cores, the 275-cycle runs took 4.19 to
+4.50 s a cycle (1152 to 1238 s of CPU each, 79 CPU-minutes for the four), and the whole CI run
+21.4 minutes and 127 CPU-minutes; ``signoff sim`` runs of the same design that day took 3.89 to
+4.08 s a cycle. The machine's speed varies by half as much again: a CI run of the earlier design
+on 2026-12-21 took 6.19 to 6.57 s a cycle. At that speed the whole CI run would take about 190
+CPU-minutes, about 95 minutes on two cores against the 120 allowed if the runs share both cores
+evenly; each whole-circuit run would take about 30 minutes. The steps that got it there: the
+38-device clock generator, the DAC without buffer chains and the smaller flash (1081 to 836
+devices, 1465 to 1153 iterations a cycle), KLU (about 15%), the DAC's complement controls (11%),
+the truncation tolerance of 28 with breakpoints across both clock edges (20% fewer iterations),
+and one finger for every DAC switch (the extracted netlist keeps 154 devices). Not kept: a 2 ns
+maximum step (2% fewer iterations), 14-device comparators (11%, for their offset), and the
+looser tolerances without the clock-edge breakpoints (runs stopped).

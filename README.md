@@ -27,12 +27,10 @@ bias halved.
 ## Results
 
 The DAC is drawn, and every bench that holds it simulates its extracted netlist; the other
-blocks are schematics. Every figure names the run that made it. The rows of the four benches
-that hold the OTAs and the resonator (ota, integrator_step, startup, input_linearity) come from
-`signoff sim` runs of 2026-12-22 on this release, one at each corner. The other block figures
-come from the fresh-clone `.ci/run` of 2026-12-21, which ran every bench at every corner (twice
-that day, with the same figures to the last digit); none of those benches holds an OTA or the
-resonator, and none has changed since.
+blocks are schematics. Every figure names the run that made it. The block figures come from the
+fresh-clone `.ci/run` of 2026-12-22 on this release, which runs every bench at every corner;
+`signoff sim` runs of the ota, integrator_step, startup, input_linearity and modulator benches
+that day gave the same figures to the last digit.
 Rows that are not met or not built yet are in `signoff/pending`, with their reasons.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
@@ -57,8 +55,7 @@ Mismatch at tt over 30 fixed-seed samples: the comparator's offset at w has a si
 crossings of the ranges are in "Crossings of the specification's ranges" in doc/.
 
 The whole circuit on transistors, with the extracted DAC and the sequencer in d_cosim, 275
-cycles in fast mode, from `signoff sim` runs of 2026-12-22 on this release (8 cores, the four
-corners side by side with the block benches beside them):
+cycles in fast mode, from the same CI run (8 cores, the four corners side by side):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -67,14 +64,14 @@ corners side by side with the block benches beside them):
 | cal_ratio | 1.0054 | 0.9993 | 0.9326 | 1.0175 | 0.8 to 1.2 |
 | Resonator pole k | 0.9979 | 0.9973 | 0.9965 | 1.0039 | 0.99 to 1.01 |
 | Power, vdda and vddd (mW) | 3.0625 | 1.7015 | 2.3652 | 4.8604 | at most 3.2 at tt |
-| CPU a cycle (s) | 3.95 | 4.08 | 4.01 | 3.89 | 6 at tt |
+| CPU a cycle (s) | 4.22 | 4.50 | 4.19 | 4.27 | 6 at tt |
 | Newton iterations a cycle | 944 | 1004 | 961 | 960 | |
 
-The CPU figures vary with the machine's speed, by half as much again on the same day: a CI run
-of the earlier design on 2026-12-21 took 3.99 to 4.22 s a cycle, and another of the same design
-that day, with the same figures to the last digit, 6.19 to 6.57 s. The bench places breakpoints
-from 2 to 12 ns after each rising edge, where the comparators decide ("Breakpoints across the
-strobe and the clock edges" in the plan changes), and needs 944 iterations a cycle at tt.
+The CPU figures vary with the machine's speed: `signoff sim` runs of the same design that day
+took 3.89 to 4.08 s a cycle, and a CI run of the earlier design on 2026-12-21 6.19 to 6.57 s.
+The bench places breakpoints from 2 to 12 ns after each rising edge, where the comparators
+decide ("Breakpoints across the strobe and the clock edges" in the plan changes), and needs 944
+iterations a cycle at tt.
 
 The sequencer's power is not in these figures yet (it needs the sequencer's flow). Over 256
 cycles even the ideal loop's SNDR scatters from 47 to 73 dB with the tone's phase (an earlier
