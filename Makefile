@@ -42,7 +42,9 @@ corners: setup layout
 	done
 
 mc: setup
-	$(SIGNOFF) sim signoff/vernotch.toml comparator --corner tt --samples 30
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/vernotch.toml comparator --corner $$corner --samples 30 || exit 1; \
+	done
 
 crossings: setup
 	$(PYTHON) -m vernotch.crossings $(BLOCK_BENCHES)

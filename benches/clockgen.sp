@@ -33,7 +33,7 @@ XGphi2e mid phi2e mid vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=44
 * 15 comparator tails and resets on strobeb
 XCLstrobeb strobeb vssa cparasitic c=0.1p
 XGstrobeb tails strobeb vddd vddd sg13_lv_pmos w=150u l=0.13u ng=30 as=51p ad=51p ps=310u pd=310u
-XGreset resets strobeb vssa vssa sg13_lv_nmos w=36u l=0.13u ng=15 as=12.2p ad=12.2p ps=100u pd=100u
+XGreset resets strobeb vssa vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=60
 Rtails tails vssa 2k
 Rresets resets vddd 20k
 XCLstrobe strobe vssa cparasitic c=0.05p

@@ -20,13 +20,15 @@ XCCM vcm vssa cap_cmim w=80u l=80u
 
 * phases with 200 ps edges as the clock generator makes them, clock edge at 5 ns
 * Sources stand in for the clock generator to keep a sample near 7 s of CPU. The strobe
-* falls 5.7 ns after phi2, later than w settles at ss_cold.
+* falls 5.7 ns after phi2, later than w settles at ss_cold. strobeb falls in 0.5 ns, 0.4 ns
+* from 90% to 10%, as the clock generator drives the fifteen comparators at tt and ff_hot
+* (0.5 ns at ss_cold and ss_hot).
 Vphi2e phi2e 0 PULSE(0 {vddd} 30.5n 0.2n 0.2n 24.3n 50n)
 Vphi2 phi2 0 PULSE(0 {vddd} 30.9n 0.2n 0.2n 24.1n 50n)
 Vphi2b phi2b 0 PULSE({vddd} 0 30.9n 0.2n 0.2n 24.1n 50n)
 Vphi1 phi1 0 PULSE(0 {vddd} 5.9n 0.2n 0.2n 24.1n 50n)
 Vphi1b phi1b 0 PULSE({vddd} 0 5.9n 0.2n 0.2n 24.1n 50n)
-Vstrobeb strobeb 0 PULSE({vddd} 0 11n 0.2n 0.2n 18.8n 50n)
+Vstrobeb strobeb 0 PULSE({vddd} 0 11n 0.5n 0.2n 18.5n 50n)
 
 * successive approximation of the trip point at the input, 7 decisions
 * The step halves from 40 mV, so the search spans 79 mV at the input, 30 mV at w, and
@@ -100,8 +102,8 @@ XL3 ldp tapm7 ltail vddd sg13_lv_pmos w=6u l=1u ng=2 as=1.53p ad=1.02p ps=9.36u 
 XL4 ldn tap7 ltail vddd sg13_lv_pmos w=6u l=1u ng=2 as=1.53p ad=1.02p ps=9.36u pd=6.68u m=7 mm_ok=0
 XL5 ldp tap7 ltail vddd sg13_lv_pmos w=6u l=1u ng=2 as=1.53p ad=1.02p ps=9.36u pd=6.68u m=7 mm_ok=0
 XL6 ldn tapm7 ltail vddd sg13_lv_pmos w=6u l=1u ng=2 as=1.53p ad=1.02p ps=9.36u pd=6.68u m=7 mm_ok=0
-XLR1 ldp strobeb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=14 mm_ok=0
-XLR2 ldn strobeb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=14 mm_ok=0
+XLR1 ldp strobeb vssa vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=14 mm_ok=0
+XLR2 ldn strobeb vssa vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=14 mm_ok=0
 XLCDP ldp vssa cparasitic c=28f
 XLCDN ldn vssa cparasitic c=28f
 XLCT ltail vssa cparasitic c=56f

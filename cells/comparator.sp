@@ -19,14 +19,23 @@ XM4 dn refp tail vddd sg13_lv_pmos w=6u l=1u ng=2 as=1.53p ad=1.02p ps=9.36u pd=
 * pairs integrate. A weaker one took over the decision, and its own spread dominated.
 XM5 x y dp vddd sg13_lv_pmos w=16u l=0.25u ng=4 as=3.4p ad=2.72p ps=21.4u pd=17.36u $ 2u/0.5u gave 6.8 mV at w
 XM6 y x dn vddd sg13_lv_pmos w=16u l=0.25u ng=4 as=3.4p ad=2.72p ps=21.4u pd=17.36u
-XM7 x y vssa vssa sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 um2
-XM8 y x vssa vssa sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The NMOS half is long and weak, so x and y rise further on the pairs' difference, passed
+* by M5 and M6, before it regenerates. With the 0.5 um resets the offset at w at ff_hot was
+* 6.8 mV at 4u/1u and 5.5 mV at 4u/2u. 4u/3u gave 5.2 mV, but it decided on 15 mV at w in
+* 5.8 ns at ss_hot (2.5 ns at 4u/1u, 4.1 ns at 4u/2u) and held 0.6 mV of the previous
+* decision at ff_hot.
+XM7 x y vssa vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 8 um2
+XM8 y x vssa vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reset while the strobe is low
-XMR1 dp strobeb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ their release spread counted 1.4 mV at 0.5 um
-XMR2 dn strobeb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMR3 x strobeb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMR4 y strobeb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The tail opens before the resets let go, so the pairs' current passes through them for a
+* moment and their spread is left on dp, dn, x and y: 0.5 um took the offset at w at ff_hot
+* from 7.9 to 6.8 mV. Longer ones on dp and dn cut it further but moved the ss_hot thresholds
+* past 0.15 LSB.
+XMR1 dp strobeb vssa vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR2 dn strobeb vssa vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR3 x strobeb vssa vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR4 y strobeb vssa vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * hold the decision until the next one
 * x and y pass a threshold before they split, so a set device already conducts then and

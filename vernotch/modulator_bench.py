@@ -38,7 +38,7 @@ CONTROLS = ("up", "dn", "upb", "dnb")
 SOLVER = os.environ.get("VERNOTCH_SOLVER", "reltol=1e-3 xtrtol=28 rshunt=1e10 itl4=40 klu")
 MAX_STEP = os.environ.get("VERNOTCH_MAX_STEP", "1n")
 # step windows after each rising clock edge: first instant, count and spacing, in seconds
-STEP_WINDOWS = ((0.25e-9, 7, 0.25e-9), (2e-9, 21, 0.5e-9), (24.75e-9, 12, 0.25e-9))
+STEP_WINDOWS = ((0.25e-9, 7, 0.25e-9), (2e-9, 27, 0.5e-9), (24.75e-9, 12, 0.25e-9))
 STATISTICS = {"timepoints": "Accepted timepoints", "rejected": "Rejected timepoints",
               "iterations": "Transient iterations"}
 
@@ -134,7 +134,7 @@ rinn inn_source inn {SOURCE_OHMS}
 * The kit's PSP model has no Newton limiting, and ngspice starts each retry of a failed step from
 * the failed iterate for such a model, so a latch or a clock edge that switches inside one long
 * step can send the solution to NaN for good. Breakpoints every 0.25 ns through both clock edges
-* and every 0.5 ns from 2 to 12 ns after each rising edge keep the steps short wherever that can
+* and every 0.5 ns from 2 to 15 ns after each rising edge keep the steps short wherever that can
 * happen.
 vsteps steps 0 pwl({breakpoints}) r=0 td={stimulus.edge(0) - 100e-12:.6g}
 rsteps steps 0 1meg
@@ -154,13 +154,13 @@ ainputs [phi1 rst_n cal_en {therm_down}] [d_clk d_rst_n d_cal_en {" ".join("d_ra
 * data leaves its output unknown, which the two-state Verilator model ignores.
 .model to_logic adc_bridge in_low={0.5 * vddd:.4g} in_high={0.5 * vddd:.4g} rise_delay=50p fall_delay=50p
 
-* decisions handed to the sequencer 13 ns after phi1 rises
-* Flip-flops clocked 12 ns after phi1, with XSPICE's 1 ns output delay, hand the decisions over
-* at one instant, once the slowest comparator has settled
-* (10.6 ns after the clock edge at ss_cold) and about 10 ns before phi1 falls, so the DAC is set
-* in phi1 as in silicon while its bottom plates sit on vcm.
+* decisions handed to the sequencer 16 ns after phi1 rises
+* Flip-flops clocked 15 ns after phi1, with XSPICE's 1 ns output delay, hand the decisions over
+* at one instant, once the slowest comparator has settled (13.5 ns after phi1 rises at ss_cold,
+* on an input near its threshold) and about 8 ns before phi1 falls, so the DAC is set in phi1
+* as in silicon while its bottom plates sit on vcm.
 alate d_clk d_handover late
-.model late d_buffer(rise_delay=12n fall_delay=1n)
+.model late d_buffer(rise_delay=15n fall_delay=1n)
 {handover}
 .model handover_flop d_dff(clk_delay=10p)
 asequencer [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split())}] [{" ".join("d_" + n for n in outputs)}] sequencer

@@ -110,7 +110,7 @@ below, and `make layout` needs `PDK_ROOT` to point at the kit.
 | `make typ MODE=fast` | The whole modulator on transistors at the typical corner in fast mode, with the sequencer in d_cosim |
 | `make check` | Builds the sequencer, runs the Python tests (`python3 -m pytest tests`), then `signoff run` on every configuration in `signoff/` |
 | `make corners` | The block benches at every corner |
-| `make mc` | The comparator's offset over 30 mismatch samples |
+| `make mc` | The comparator's offset over 30 mismatch samples at each corner |
 | `make crossings` | The block benches at the three crossings of the ranges ("Crossings of the specification's ranges") |
 | `make solver-check` | The whole-circuit bench's solver settings against an exact run over 10 cycles |
 
