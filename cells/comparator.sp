@@ -21,8 +21,8 @@ XM5 x y dp vddd sg13_lv_pmos w=16u l=0.25u ng=4 as=3.4p ad=2.72p ps=21.4u pd=17.
 XM6 y x dn vddd sg13_lv_pmos w=16u l=0.25u ng=4 as=3.4p ad=2.72p ps=21.4u pd=17.36u
 * The NMOS half is long and weak, so x and y rise further on the pairs' difference, passed
 * by M5 and M6, before it regenerates. With the 0.5 um resets the offset at w at ff_hot was
-* 6.8 mV at 4u/1u and 5.5 mV at 4u/2u. 4u/3u gave 5.2 mV, but it decided on 15 mV at w in
-* 5.8 ns at ss_hot (2.5 ns at 4u/1u, 4.1 ns at 4u/2u) and held 0.6 mV of the previous
+* 6.8 mV at 4u/1u and 5.5 mV at 4u/2u. 4u/3u gave 5.1 mV, but it decided on 15 mV at w in
+* 5.4 ns at ss_hot (2.5 ns at 4u/1u, 3.9 ns at 4u/2u) and held 0.6 mV of the previous
 * decision at ff_hot.
 XM7 x y vssa vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 8 um2
 XM8 y x vssa vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -43,8 +43,13 @@ Results
 Every figure below is from the crossing runs of 2026-12-21 (``make crossings``; dac_charge was
 run again after the DAC took its complement controls), except the rows of the four benches that
 hold the OTAs and the resonator, which come from the crossing runs of 2026-12-22 on this release
-(``python3 -m vernotch.crossings ota integrator_step startup input_linearity``). Each row holds
-at every crossing.
+(``python3 -m vernotch.crossings ota integrator_step startup input_linearity``), and the rows of
+the comparator and flash benches, from the crossing run of 2026-12-22 with the comparator's
+present resets and latch (``python3 -m vernotch.crossings comparator flash``). Each row holds at
+every crossing where it ran. The flash bench stopped at ss_cold_bcs with a timestep too small at
+the second strobe (110.4 ns, at node ladder_21), so its thresholds there are not measured; the
+run of the earlier comparator on the same day ran through (0.008 / 0.008 / 0.039 LSB). This is
+listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -90,14 +95,14 @@ at every crossing.
      - 14.8 / 30.4
      - at most 50
    * - Comparator offset at w, nominal (mV)
-     - 0.23
      - 0.22
-     - 0.24
+     - -0.23
+     - -0.23
      - (row judged over 30 samples at the CI corners)
    * - Flash threshold error, top / middle / bottom (LSB)
-     - 0.008 / 0.008 / 0.039
-     - -0.086 / 0.008 / 0.086
-     - 0.023 / 0.008 / -0.023
+     - not measured: the run stopped (see above)
+     - -0.117 / -0.008 / 0.117
+     - -0.008 / -0.008 / 0.008
      - within 0.15
    * - Summation weights c1 / c2 / c3
      - 1.000 / 0.2508 / 0.2508
@@ -140,10 +145,11 @@ at every crossing.
      - 1.45
      - at least 0
 
-No block stopped working at a crossing, so no case is added to the configuration from these
-runs. The weakest margins are ota1's common-mode loop in phase 2 in slow mode at ff_hot_low
-(52.9 degrees), its phase-1 differential loop in slow mode there (64.7 degrees) and the
-falling-edge clock gap at ff_hot_low (76 ps).
+No block that ran through stopped working at a crossing, so no case is added to the
+configuration from these runs; the flash bench's stop at ss_cold_bcs is a simulator stop, and
+whether the flash decides correctly there is not known. The weakest margins are ota1's
+common-mode loop in phase 2 in slow mode at ff_hot_low (52.9 degrees), its phase-1 differential
+loop in slow mode there (64.7 degrees) and the falling-edge clock gap at ff_hot_low (76 ps).
 
 A first pass of these runs repeated every mismatch sample of the comparator and DAC benches
 with mismatch off, so each sample gave the same figure; the crossing script now runs the

@@ -517,3 +517,52 @@ In the ``signoff sim`` runs of 2026-12-22 the whole circuit now fits a pole of 0
 0.9973 (ss_cold), 0.9965 (ss_hot) and 1.0039 (ff_hot), with a phase-1 swap of 0.9997 at
 ss_cold, and the block's swap figure reads 0.996 to 1.003 at the four corners and 0.9924 to
 1.0029 at the three crossings.
+
+Comparator offset at ff_hot
+---------------------------
+
+The comparator's offset at w had a sigma of 7.93 mV at ff_hot over the 30 fixed-seed samples of
+the comparator bench, against 6 mV (5.00 at tt, 2.93 at ss_cold, 3.58 at ss_hot); the row had
+been run at tt alone. Sample by sample ff_hot read about 1.5 times tt. The tail is a switch, so
+the pairs' overdrive follows the supply (their source sat 1.16 V up at tt and 1.28 V at ff_hot
+0.5 ns into the decision), and their gain ahead of the latch falls at 1.32 V. Runs at ff_hot with
+mismatch on one group at a time gave 2.6 mV from the pairs, 4.0 mV from the latch PMOS, 2.9 mV
+from the latch NMOS and 3.6 mV from the resets, which conduct the pairs' current for a moment
+after the tail opens.
+
+The resets are now 1u/0.5u and the latch NMOS 4u/2u, so x and y rise further on the pairs'
+difference before the latch regenerates. ``signoff sim`` with 30 samples on 2026-12-22: 3.83,
+2.74, 3.13 and 5.46 mV at tt, ss_cold, ss_hot and ff_hot. The flash thresholds stay within
+0.133 LSB (0.102 before, at ss_hot). The comparator bench with a cycle of plus or minus 40 mV at
+the input before each decision of its search reads the trip point after a positive cycle 0.13,
+0.05, 0.05 and -0.25 mV from the one after a negative cycle (0.22, 0.10, 0.12 and 0.23 mV
+before), within the search's last step of 0.12 mV at w. The decision on 15 mV at w takes 3.9
+ns at ss_hot against 2.5. In the whole-circuit ``signoff sim`` run at ss_cold with the hand-over
+still at 13 ns, the slowest comparator output crossed mid-rail 13.5 ns after phi1 rose and the
+bench failed, the DAC controls differing from the code in 2 of 275 cycles; the bench now hands
+the decisions over at 16 ns and keeps its breakpoints to 15 ns, and the fresh-clone CI run of
+2026-12-22 ran all four corners through.
+
+Attempts, each on the decks that ``signoff sim`` writes, at ff_hot with the product's 30 draws
+and with the flash bench at the four corners:
+
+1. A weak tail, 1u/0.2u in triode, which takes two thirds of the supply's rise: 4.1 mV at
+   ff_hot and 2.9 mV at tt, but the top and bottom thresholds moved 0.43 LSB at tt. At the
+   lower overdrive the small difference between the common modes of w and of the taps weighs
+   far more. 2u/0.13u gave 6.2 mV and 0.18 LSB at tt.
+2. 20 fF of MIM on dp and dn, a longer integration: 5.9 mV, 5.0 mV with 1 um resets, but the
+   thresholds moved 0.16 to 0.23 LSB at tt, ss_cold and ss_hot.
+3. Resets of 1u/2u on dp and dn: 5.4 mV, 4.7 mV with a 6u/1.5u latch NMOS, but 0.164 LSB at
+   ss_hot. Latch PMOS of 12u to 32u by 0.18u to 0.5u gave 7.5 to 10.2 mV.
+4. A latch NMOS of 4u/3u with the 0.5 um resets: 5.10 mV at ff_hot and 0.140 LSB, but the
+   decision on 15 mV at ss_hot took 5.4 ns, the memory at ff_hot was -0.61 mV, and the
+   whole-circuit run at ss_hot failed, its DAC controls differing from the code in 29 cycles.
+
+The first trials gave the devices no junction areas, which sends the kit's wrapper down another
+branch and draws other mismatch values, so their sigmas were not comparable with the product's.
+Every figure above is from decks with the junction areas written out.
+
+At the ss_cold_bcs crossing, outside CI, the flash bench with these comparators stopped with a
+timestep too small at its second strobe (node ladder_21), after 1656 warnings that the ladder's
+rppd resistors saw voltages past their vmax (7 with the earlier comparator,
+which ran through). It stays open in the pending list.

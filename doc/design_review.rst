@@ -251,7 +251,7 @@ Each was run on a block bench that fails on the earlier design, and is now a row
        co-simulated sequencer never saw a comparator's fall, and one DAC element stayed at plus
        for 44 cycles.
      - d_cosim gets a delay longer than the maximum step, so that it never cuts a step and drops
-       queued inputs, flip-flops hand the decisions to the sequencer 13 ns into phi1, and the
+       queued inputs, flip-flops hand the decisions to the sequencer 16 ns into phi1, and the
        bench fails any run whose DAC controls differ from the ring mapping of the code.
      - The whole-circuit bench at every corner.
    * - B12
@@ -261,6 +261,12 @@ Each was run on a block bench that fails on the earlier design, and is now a row
      - Nulling resistors of 6.5 and 14 squares, Miller caps resized, resonator swap controls
        widened.
      - Row ota_stability, in both phases.
+   * - B13
+     - serious
+     - At ff_hot the comparator's offset at w had a sigma of 7.93 mV against 6 mV; the row
+       had run at tt alone.
+     - Resets of 1u/0.5u and a 4u/2u latch NMOS.
+     - Row comparator_offset, at the four corners.
 
 Review of the architecture changes
 ----------------------------------

@@ -29,7 +29,7 @@ model answers later in the step than the d_cosim delay, d_cosim cuts the step an
 input changes still queued in it, which the model then never sees: at ff_hot element 8 stayed
 at plus for 44 cycles after its comparator fell, and sndr_db fell to 21.8. The bench therefore
 gives d_cosim a 1.2 ns delay, longer than the 1 ns maximum step, so that it never cuts a step,
-and XSPICE flip-flops hand the comparator decisions to the sequencer at one instant, 13 ns after
+and XSPICE flip-flops hand the comparator decisions to the sequencer at one instant, 16 ns after
 phi1 rises, once the slowest comparator has settled. The input bridge has one threshold, because
 an unknown level on a flip-flop leaves its output unknown, which the two-state model ignores.
 The sequencer's state and the DAC controls still change inside phi1, after phi2e has fallen and
@@ -143,12 +143,13 @@ in phi1 while both rails sit on vcm.
 Breakpoints across the strobe and the clock edges
 -------------------------------------------------
 
-The whole-circuit bench places breakpoints every 0.5 ns from 2 to 12 ns after each rising clock
-edge, so the step stays short while the comparators decide, which at ss_cold takes until 9.2 to
-10.6 ns after the edge. Without them a Newton iterate went non-finite at a strobe and the run
-stopped (see the design-failure notes). From 2 to 9 ns they cost about 9% more Newton
-iterations; taking the window on to 12 ns took a 275-cycle run at tt from 888 to 932 iterations
-a cycle (runs of 2026-12-22 on the same cells). It also places breakpoints every 0.25 ns from
+The whole-circuit bench places breakpoints every 0.5 ns from 2 to 15 ns after each rising clock
+edge, so the step stays short while the comparators decide, which at ss_cold takes until 13.5
+ns after phi1 rises for an input near a threshold. Without them a Newton iterate went non-finite
+at a strobe and the run stopped (see the design-failure notes). From 2 to 9 ns they cost about
+9% more Newton iterations; taking the window on to 12 ns took a 275-cycle run at tt from 888 to
+932 iterations a cycle (runs of 2026-12-22 on the same cells), and the window to 15 ns with the
+comparators' 4u/2u latch NMOS needs 1001 iterations a cycle at tt (fresh-clone CI run of 2026-12-22). It also places breakpoints every 0.25 ns from
 0.25 to 1.75 ns and from 24.75 to 27.5 ns after each rising edge, across both clock edges, which
 lets it run with an XSPICE truncation tolerance of 28: without them, runs at that tolerance
 stopped while phi2 rose.

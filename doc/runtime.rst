@@ -193,15 +193,17 @@ machine, the same two 24-cycle decks took 127.2 s and 132.5 s.
 Where it stands
 ---------------
 
-With the extracted DAC and the strobe window taken on to 12 ns, the bench needs 944 iterations a
-cycle at tt and 960 to 1004 at the other corners. In the fresh-clone CI run of 2026-12-22 on
-this release, with the four corners side by side on 8 cores, the 275-cycle runs took 4.19 to
-4.50 s a cycle (1152 to 1238 s of CPU each, 79 CPU-minutes for the four), and the whole CI run
-21.4 minutes and 127 CPU-minutes; ``signoff sim`` runs of the same design that day took 3.89 to
-4.08 s a cycle. The machine's speed varies by half as much again: a CI run of the earlier design
-on 2026-12-21 took 6.19 to 6.57 s a cycle. At that speed the whole CI run would take about 190
-CPU-minutes, about 95 minutes on two cores against the 120 allowed if the runs share both cores
-evenly; each whole-circuit run would take about 30 minutes. The steps that got it there: the
+With the extracted DAC, the comparators' 4u/2u latch NMOS and the strobe window taken on to
+15 ns, the bench needs 1001 iterations a cycle at tt and 1000 to 1064 at the other corners. In
+the fresh-clone CI run of 2026-12-22 on this release, with the four corners side by side on 8
+cores, the 275-cycle runs took 4.36 to 4.71 s a cycle (1200 to 1294 s of CPU each, 82
+CPU-minutes for the four), and the whole CI run 23.3 minutes; its total CPU time was not
+measured. The earlier design's CI run that day took 127 CPU-minutes in all, 79 of them in the
+whole-circuit runs, so this one took about 130. The machine's speed varies by half as much
+again: a CI run of an earlier design on 2026-12-21 took 6.19 to 6.57 s a cycle. At that speed
+the whole CI run would take about 195 CPU-minutes, about 98 minutes on two cores against the
+120 allowed if the runs share both cores evenly; each whole-circuit run would take about 31
+minutes. The steps that got it there: the
 38-device clock generator, the DAC without buffer chains and the smaller flash (1081 to 836
 devices, 1465 to 1153 iterations a cycle), KLU (about 15%), the DAC's complement controls (11%),
 the truncation tolerance of 28 with breakpoints across both clock edges (20% fewer iterations),

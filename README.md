@@ -29,8 +29,8 @@ bias halved.
 The DAC is drawn, and every bench that holds it simulates its extracted netlist; the other
 blocks are schematics. Every figure names the run that made it. The block figures come from the
 fresh-clone `.ci/run` of 2026-12-22 on this release, which runs every bench at every corner;
-`signoff sim` runs of the ota, integrator_step, startup, input_linearity and modulator benches
-that day gave the same figures to the last digit.
+`signoff sim` runs of the comparator and flash benches that day gave the same figures to the
+last digit.
 Rows that are not met or not built yet are in `signoff/pending`, with their reasons.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
@@ -43,15 +43,16 @@ Rows that are not met or not built yet are in `signoff/pending`, with their reas
 | Resonator swap on the block | 0.996 | 0.996 | 0.997 | 1.003 | 0.9 to 1.1 |
 | Start-up common-mode error, worst of both settings (mV) | 21.3 | 24.4 | 16.1 | 28.0 | at most 50 |
 | Summation weights c1 / c2 (c3 equals c2) | 0.9998 / 0.2506 | 1.0008 / 0.2508 | 1.0002 / 0.2507 | 0.9999 / 0.2507 | within 1% |
-| Flash threshold error, worst of top, middle, bottom (LSB) | 0.008 | 0.039 | 0.102 | 0.039 | within 0.15 |
+| Flash threshold error, worst of top, middle, bottom (LSB) | 0.039 | 0.070 | 0.133 | 0.008 | within 0.15 |
 | Clock gaps, rising / falling edge (ns) | 0.211 / 0.131 | 0.290 / 0.197 | 0.233 / 0.145 | 0.153 / 0.082 | at least 0 |
 | Bootstrap on-resistance (ohm) | 89 | 131 | 134 | 76 | at most 300 |
 | Bootstrap device voltage, worst (V) | 1.330 | 1.414 | 1.325 | 1.393 | at most 1.5 |
 | Sampled input, deviation from a line (ppm) | 0.6 | 2.2 | 1.2 | 20.0 | at most 30 |
 | DAC controls after phi2e (ns) | 1.57 | 2.12 | 2.01 | 1.29 | at least 0 |
 
-Mismatch at tt over 30 fixed-seed samples: the comparator's offset at w has a sigma of 5.0 mV
-(limit 6 mV), and unit 0's charge over the reference's a sigma of 0.11% (limit 0.2%). The
+Mismatch over 30 fixed-seed samples: the comparator's offset at w has a sigma of 3.83 mV at
+tt, 2.74 mV at ss_cold, 3.13 mV at ss_hot and 5.46 mV at ff_hot (limit 6 mV at each corner), and
+unit 0's charge over the reference's a sigma of 0.11% at tt (limit 0.2%). The
 crossings of the ranges are in "Crossings of the specification's ranges" in doc/.
 
 The whole circuit on transistors, with the extracted DAC and the sequencer in d_cosim, 275
@@ -59,19 +60,18 @@ cycles in fast mode, from the same CI run (8 cores, the four corners side by sid
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| sndr_db, OSR 16, planted 10% unit error | 56.9 | 57.0 | 46.9 | 57.2 | at least 40 (44 at tt) |
+| sndr_db, OSR 16, planted 10% unit error | 47.4 | 46.7 | 46.7 | 59.4 | at least 40 (44 at tt) |
 | The ideal loop for the same stimulus (dB) | 63.4 | 63.4 | 63.4 | 63.4 | |
-| cal_ratio | 1.0054 | 0.9993 | 0.9326 | 1.0175 | 0.8 to 1.2 |
-| Resonator pole k | 0.9979 | 0.9973 | 0.9965 | 1.0039 | 0.99 to 1.01 |
-| Power, vdda and vddd (mW) | 3.0625 | 1.7015 | 2.3652 | 4.8604 | at most 3.2 at tt |
-| CPU a cycle (s) | 4.22 | 4.50 | 4.19 | 4.27 | 6 at tt |
-| Newton iterations a cycle | 944 | 1004 | 961 | 960 | |
+| cal_ratio | 0.9642 | 0.9473 | 0.9726 | 0.9981 | 0.8 to 1.2 |
+| Resonator pole k | 0.9965 | 0.9975 | 0.9964 | 1.0040 | 0.99 to 1.01 |
+| Power, vdda and vddd (mW) | 3.0957 | 1.7199 | 2.3892 | 4.9124 | at most 3.2 at tt |
+| CPU a cycle (s) | 4.39 | 4.71 | 4.53 | 4.36 | 6 at tt |
+| Newton iterations a cycle | 1001 | 1064 | 1024 | 1000 | |
 
-The CPU figures vary with the machine's speed: `signoff sim` runs of the same design that day
-took 3.89 to 4.08 s a cycle, and a CI run of the earlier design on 2026-12-21 6.19 to 6.57 s.
-The bench places breakpoints from 2 to 12 ns after each rising edge, where the comparators
-decide ("Breakpoints across the strobe and the clock edges" in the plan changes), and needs 944
-iterations a cycle at tt.
+The CPU figures vary with the machine's speed: a CI run of an earlier design on 2026-12-21 took
+6.19 to 6.57 s a cycle. The bench places breakpoints from 2 to 15 ns after each rising edge,
+where the comparators decide ("Breakpoints across the strobe and the clock edges" in the plan
+changes), and needs 1001 iterations a cycle at tt.
 
 The sequencer's power is not in these figures yet (it needs the sequencer's flow). Over 256
 cycles even the ideal loop's SNDR scatters from 47 to 73 dB with the tone's phase (an earlier
