@@ -540,8 +540,9 @@ before), within the search's last step of 0.12 mV at w. The decision on 15 mV at
 ns at ss_hot against 2.5. In the whole-circuit ``signoff sim`` run at ss_cold with the hand-over
 still at 13 ns, the slowest comparator output crossed mid-rail 13.5 ns after phi1 rose and the
 bench failed, the DAC controls differing from the code in 2 of 275 cycles; the bench now hands
-the decisions over at 16 ns and keeps its breakpoints to 15 ns, and the fresh-clone CI run of
-2026-12-22 ran all four corners through.
+the decisions over at 16 ns and keeps its breakpoints to 15 ns. In the fresh-clone CI run of
+2026-12-22 all four corners ran through, and the slowest output at ss_cold crossed 14.1 ns after
+phi1 rose.
 
 Attempts, each on the decks that ``signoff sim`` writes, at ff_hot with the product's 30 draws
 and with the flash bench at the four corners:

@@ -144,8 +144,8 @@ Breakpoints across the strobe and the clock edges
 -------------------------------------------------
 
 The whole-circuit bench places breakpoints every 0.5 ns from 2 to 15 ns after each rising clock
-edge, so the step stays short while the comparators decide, which at ss_cold takes until 13.5
-ns after phi1 rises for an input near a threshold. Without them a Newton iterate went non-finite
+edge, so the step stays short while the comparators decide, which at ss_cold takes until 14.1
+ns after phi1 rises (fresh-clone CI run of 2026-12-22). Without them a Newton iterate went non-finite
 at a strobe and the run stopped (see the design-failure notes). From 2 to 9 ns they cost about
 9% more Newton iterations; taking the window on to 12 ns took a 275-cycle run at tt from 888 to
 932 iterations a cycle (runs of 2026-12-22 on the same cells), and the window to 15 ns with the

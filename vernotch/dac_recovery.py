@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import rawfile
+from .modulator_bench import HANDOVER_DELAY
 from .netlist import NetlistError, logical_lines, planted_copy, ports
 
 PLANTED_UNIT = 5
@@ -162,12 +163,12 @@ Aread [phi1 unit_source reference_source] [sequencer_clock unit_data reference_d
 Areference reference_data sequencer_clock NULL NULL reference_up reference_upb sequencer_state
 .model sequencer_state d_dff clk_delay=1.2n set_delay=0.1n reset_delay=0.1n rise_delay=1p fall_delay=1p
 
-* move the unit with the decisions handed over 15 ns after phi1
+* move the unit with the decisions handed over {HANDOVER_DELAY} after phi1
 * The whole-circuit bench's hand-over flip-flops keep XSPICE's default 1 ns output delay on top
 * of their 10 ps clock delay, so its decisions reach the DAC about 18.4 ns after the clock edge.
 * Both delays are kept here to move the unit at that instant.
 Alate sequencer_clock handover late
-.model late d_buffer rise_delay=15n fall_delay=1n
+.model late d_buffer rise_delay={HANDOVER_DELAY} fall_delay=1n
 Aunit unit_data handover NULL NULL unit_handed unit_handedb handover_flop
 .model handover_flop d_dff clk_delay=10p set_delay=0.1n reset_delay=0.1n rise_delay=1n fall_delay=1n
 Aunit_up unit_handed unit_up sequencer_answer

@@ -39,6 +39,9 @@ SOLVER = os.environ.get("VERNOTCH_SOLVER", "reltol=1e-3 xtrtol=28 rshunt=1e10 it
 MAX_STEP = os.environ.get("VERNOTCH_MAX_STEP", "1n")
 # step windows after each rising clock edge: first instant, count and spacing, in seconds
 STEP_WINDOWS = ((0.25e-9, 7, 0.25e-9), (2e-9, 27, 0.5e-9), (24.75e-9, 12, 0.25e-9))
+# clock delay of the flip-flops that hand the decisions to the sequencer, after phi1 rises;
+# the DAC recovery bench moves its unit at the same instant
+HANDOVER_DELAY = "15n"
 STATISTICS = {"timepoints": "Accepted timepoints", "rejected": "Rejected timepoints",
               "iterations": "Transient iterations"}
 
@@ -156,11 +159,11 @@ ainputs [phi1 rst_n cal_en {therm_down}] [d_clk d_rst_n d_cal_en {" ".join("d_ra
 
 * decisions handed to the sequencer 16 ns after phi1 rises
 * Flip-flops clocked 15 ns after phi1, with XSPICE's 1 ns output delay, hand the decisions over
-* at one instant, once the slowest comparator has settled (13.5 ns after phi1 rises at ss_cold,
-* on an input near its threshold) and about 8 ns before phi1 falls, so the DAC is set in phi1
-* as in silicon while its bottom plates sit on vcm.
+* at one instant, once the slowest comparator has settled (its output crossed mid-rail 14.1 ns
+* after phi1 rose at ss_cold in the CI run of 2026-12-22) and about 8 ns before phi1 falls, so
+* the DAC is set in phi1 as in silicon while its bottom plates sit on vcm.
 alate d_clk d_handover late
-.model late d_buffer(rise_delay=15n fall_delay=1n)
+.model late d_buffer(rise_delay={HANDOVER_DELAY} fall_delay=1n)
 {handover}
 .model handover_flop d_dff(clk_delay=10p)
 asequencer [d_clk d_rst_n d_cal_en {" ".join("d_" + n for n in therm_down.split())}] [{" ".join("d_" + n for n in outputs)}] sequencer
