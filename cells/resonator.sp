@@ -32,18 +32,24 @@ XCIN an bn2 cap_cmim w=11.5u l=11.5u $ 200 fF, b = 2
 * caps then leave the summing nodes before the output-side gates and the summation's tracking
 * gates inject their signal-dependent charge, which would otherwise move the summing nodes apart
 * and carry the difference across to the other side when the caps swap.
+* The output-side PMOS wells sit on vcm. A well on its plate would sit at one output while
+* the flip switch's other side sits at the other, and beyond about +-0.5 V differential that
+* junction conducts from one output to the other, hot, and slows the last of a full-scale step.
+* On vcm no junction sees more than the 0.35 V of a full-scale output, and the PMOS has no body
+* effect at mid-rail, where the NMOS is weakest; on vdda it lost 12 degrees of the resonator's
+* phase-1 margin at ss_cold.
 XKAp ap keep sump vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ in the loop, well below the cap impedance
 XFAp ap flip sumn vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ in the loop, well below the cap impedance
 XKAn an keep sumn vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ in the loop, well below the cap impedance
 XFAn an flip sump vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ in the loop, well below the cap impedance
 XKBNp bp2 keepl outp vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ output swing needs both types
-XKBPp bp2 keeplb outp bp2 sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on the plate, no body effect
+XKBPp bp2 keeplb outp vcm sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on vcm, see above
 XFBNp bp2 flipl outn vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ output swing needs both types
-XFBPp bp2 fliplb outn bp2 sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on the plate, no body effect
+XFBPp bp2 fliplb outn vcm sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on vcm, see above
 XKBNn bn2 keepl outn vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ output swing needs both types
-XKBPn bn2 keeplb outn bn2 sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on the plate, no body effect
+XKBPn bn2 keeplb outn vcm sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on vcm, see above
 XFBNn bn2 flipl outp vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ output swing needs both types
-XFBPn bn2 fliplb outp bn2 sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on the plate, no body effect
+XFBPn bn2 fliplb outp vcm sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on vcm, see above
 
 * orientation state, a master open in phi2 and a slave open in phi1
 * The latches are clocked by the two non-overlapping phases, so a change can't race

@@ -42,7 +42,7 @@ Results
 
 Every figure below is from the crossing runs of 2026-12-21 (``make crossings``; dac_charge was
 run again after the DAC took its complement controls), except the rows of the four benches that
-hold the OTAs and the resonator, which come from the crossing runs of 2026-12-22 on this release
+hold the OTAs and the resonator, which come from the crossing runs of 2026-12-23 on this release
 (``python3 -m vernotch.crossings ota integrator_step startup input_linearity``), and the rows of
 the comparator and flash benches, from the crossing run of 2026-12-22 with the comparator's
 present resets and latch (``python3 -m vernotch.crossings comparator flash``). Each row holds at
@@ -65,7 +65,7 @@ listed in ``signoff/pending``.
      - 66.7 / 69.0
      - at least 60
    * - Phase margin, worst loop in either clock phase, osr32 low / high (deg)
-     - 69.9 / 65.3
+     - 70.9 / 66.2
      - 72.8 / 64.7
      - 70.2 / 67.8
      - at least 60
@@ -74,25 +74,25 @@ listed in ``signoff/pending``.
      - 57.7 / 52.9
      - 63.7 / 57.2
      - at least 45
-   * - Integrator settling, worst of three (ns)
-     - 13.4
-     - 10.9
-     - 12.4
+   * - Integrator settling, worst of the nine steps (ns)
+     - 15.6
+     - 13.3
+     - 18.2
      - at most 20
    * - Integrator transfer error (%)
-     - 0.15
+     - 0.20
      - 0.19
-     - 0.10
+     - 0.09
      - at most 0.5
    * - Resonator swap on the block
-     - 0.992
-     - 0.997
+     - 0.989
+     - 0.996
      - 1.003
      - 0.9 to 1.1
    * - Start-up common-mode error, osr32 low / high (mV)
      - 5.4 / 29.1
      - 17.8 / 13.5
-     - 14.8 / 30.4
+     - 14.2 / 30.4
      - at most 50
    * - Comparator offset at w, nominal (mV)
      - 0.22
@@ -149,7 +149,8 @@ No block that ran through stopped working at a crossing, so no case is added to 
 configuration from these runs; the flash bench's stop at ss_cold_bcs is a simulator stop, and
 whether the flash decides correctly there is not known. The weakest margins are ota1's
 common-mode loop in phase 2 in slow mode at ff_hot_low (52.9 degrees), its phase-1 differential
-loop in slow mode there (64.7 degrees) and the falling-edge clock gap at ff_hot_low (76 ps).
+loop in slow mode there (64.7 degrees), the falling-edge clock gap at ff_hot_low (76 ps) and the
+full-scale steps of integrator 2 and the resonator at ff_hot_wcs (18.0 to 18.2 ns).
 
 A first pass of these runs repeated every mismatch sample of the comparator and DAC benches
 with mismatch off, so each sample gave the same figure; the crossing script now runs the

@@ -567,3 +567,56 @@ At the ss_cold_bcs crossing, outside CI, the flash bench with these comparators 
 timestep too small at its second strobe (node ladder_21), after 1656 warnings that the ladder's
 rppd resistors saw voltages past their vmax (7 with the earlier comparator,
 which ran through). It stays open in the pending list.
+
+Resonator's full-scale step slow at ss_hot
+------------------------------------------
+
+Top-level runs of 2026-12-21 outside the project's benches, on the OTAs' earlier compensation,
+with the drawn DAC on integrator 1's summing nodes and each output's final value taken from a
+75 ns phase 2, gave integrator 1 20.9 ns and the resonator 21.9 ns at ss_hot for steps from zero
+to full scale, against 20 ns. The integrator_step bench had passed them: it took the final value
+at the end of the same phase, so the error still decaying then was not counted; it loaded
+integrator 1 with 16 lumped DAC halves in place of the drawn DAC and its wiring; and it stepped
+each output only from -FS/2 to +FS/2. The bench now has all three: the extracted DAC with its
+60 fF of routing on the summing nodes, every measured phase 2 lengthened to 75 ns, and each
+integrator stepped from zero to full scale of each sign besides the earlier step. In its
+``signoff sim`` runs of 2026-12-22 the resonator, stepping from 0 to +0.70 V while integrator 1
+went on from +0.35 to +0.70 V, took 21.59 ns at ss_hot (21.46 ns for the negative step);
+integrator 1 took at most 18.68 ns and integrator 2 15.69 ns, and the worst at tt, ss_cold and
+ff_hot were 13.05, 18.82 and 15.51 ns.
+
+The resonator settled a half-scale step in under 10 ns, so the full-scale output itself slowed
+it. Its output-side PMOS switches had their wells on their plates. In either orientation the
+plate of the open switch sits at one output through the closed one, while its other side sits at
+the other output, so beyond about +-0.5 V differential its p+ to well junction conducts from the
+higher output into the lower. At 85 C and 0.70 V this loaded the OTA: the first-stage difference
+that holds the output rose from 29 mV (integrator 2, same OTA, same output) to 48 mV, and the
+last 10 mV decayed with a time constant of about 4 ns against 2.4 ns in integrator 2.
+
+Runs on the ss_hot deck that ``signoff sim`` writes, the resonator's step alone, each read by
+the error left 20 ns into the phase (1.1 mV as it stood): vdda at 1.2 V, 1.0 mV; the second
+stage's cascodes driven fully on, 1.4 mV; 2 pF on ota2's bias line and 1 pF on each cascode
+gate, 1.1 mV; the summation's load taken off the resonator, 3.0 mV; output switches three times
+as wide, 0.7 mV; wells on vdda, 0.3 mV the other way, settled in 13.9 ns.
+
+Attempts, each with the integrator_step and ota benches:
+
+1. Wells on vdda: the resonator took 13.95 ns at ss_hot, but at ss_cold the phase margin of
+   the resonator's loop in phase 1 fell from 72.7 to 60.9 degrees, because the body effect
+   weakens the PMOS near mid-rail, where the NMOS is near threshold too. Not kept.
+2. Wells on vcm, kept: no junction sees more than the 0.35 V of a full-scale output, and the
+   PMOS has no body effect at mid-rail. ``signoff sim`` on 2026-12-23: the worst step took
+   13.05, 18.81, 18.64 and 14.50 ns at tt, ss_cold, ss_hot and ff_hot, the resonator's
+   full-scale steps 6.7, 18.3, 13.9 and 14.4 ns, and the ota bench's worst phase margin read
+   67.2, 73.4, 70.7 and 62.1 degrees with the gains unchanged.
+
+Moving the wells off the plates costs some of the resonator's swap. On the ss_hot deck of
+integrator_step (2026-12-23) the block's swap figure read 0.9947 with the wells on vcm, 0.9948
+on vdda and 0.9973 on the plates, so the plates' own junctions to their wells had helped the swap.
+In the whole-circuit ``signoff sim`` run at ss_hot the resonator's pole read 0.9943 against
+0.9964 in the last CI run (the row allows 0.99 to 1.01), and the SNDR 47.0 dB against 46.7 dB.
+
+The worst step is now integrator 1's, from 0 to +FS at ss_hot and from +FS/2 to -FS/2 at
+ss_cold. A step of the input during a measured phase 2 moved integrator 1's output by over
+0.7 mV through the open sampling switches, so the bench changes its input only outside those
+phases.

@@ -267,6 +267,12 @@ Each was run on a block bench that fails on the earlier design, and is now a row
        had run at tt alone.
      - Resets of 1u/0.5u and a 4u/2u latch NMOS.
      - Row comparator_offset, at the four corners.
+   * - B14
+     - moderate
+     - A full-scale resonator step took 21.6 ns at ss_hot: its flip switches' PMOS wells sat on
+       plates at the other output and conducted beyond 0.5 V differential.
+     - Wells on vcm.
+     - Row integrator_settling, full-scale steps with the drawn DAC.
 
 Review of the architecture changes
 ----------------------------------
