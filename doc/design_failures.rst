@@ -605,16 +605,19 @@ Attempts, each with the integrator_step and ota benches:
    the resonator's loop in phase 1 fell from 72.7 to 60.9 degrees, because the body effect
    weakens the PMOS near mid-rail, where the NMOS is near threshold too. Not kept.
 2. Wells on vcm, kept: no junction sees more than the 0.35 V of a full-scale output, and the
-   PMOS has no body effect at mid-rail. ``signoff sim`` on 2026-12-23: the worst step took
-   13.05, 18.81, 18.64 and 14.50 ns at tt, ss_cold, ss_hot and ff_hot, the resonator's
-   full-scale steps 6.7, 18.3, 13.9 and 14.4 ns, and the ota bench's worst phase margin read
-   67.2, 73.4, 70.7 and 62.1 degrees with the gains unchanged.
+   PMOS has no body effect at mid-rail. In the fresh-clone CI run of 2026-12-23 the worst step
+   took 13.05, 18.82, 18.65 and 14.50 ns at tt, ss_cold, ss_hot and ff_hot, the resonator's
+   full-scale steps 6.7, 18.2, 13.9 and 14.4 ns, and the ota bench's worst phase margin read
+   67.2, 73.4, 70.7 and 62.1 degrees with the gains unchanged. In the crossing runs of
+   2026-12-23 the worst step took 15.6, 13.3 and 18.2 ns at ss_cold_bcs, ff_hot_low and
+   ff_hot_wcs.
 
 Moving the wells off the plates costs some of the resonator's swap. On the ss_hot deck of
 integrator_step (2026-12-23) the block's swap figure read 0.9947 with the wells on vcm, 0.9948
-on vdda and 0.9973 on the plates, so the plates' own junctions to their wells had helped the swap.
-In the whole-circuit ``signoff sim`` run at ss_hot the resonator's pole read 0.9943 against
-0.9964 in the last CI run (the row allows 0.99 to 1.01), and the SNDR 47.0 dB against 46.7 dB.
+on vdda and 0.9973 on the plates; which junction helped the swap was not run apart. In the
+fresh-clone CI run of 2026-12-23 the whole circuit's pole read 0.9951, 0.9960, 0.9943 and 1.0034
+at tt, ss_cold, ss_hot and ff_hot, against 0.9965, 0.9975, 0.9964 and 1.0040 in the CI run
+before (the row allows 0.99 to 1.01).
 
 The worst step is now integrator 1's, from 0 to +FS at ss_hot and from +FS/2 to -FS/2 at
 ss_cold. A step of the input during a measured phase 2 moved integrator 1's output by over

@@ -171,3 +171,14 @@ extracted netlist is what every bench simulates.
 The plan's DAC charge bench parked every element but the one measured with its switches open.
 On the extracted netlist those floating plates coupled charge through the wiring (see the
 design-failure notes), so the bench now drives every element in every cycle, as the loop does.
+
+Integrator step bench
+---------------------
+
+The plan's integrator_step bench steps each integrator with its next stage and the summation as
+load. It now also carries the drawn DAC on integrator 1's summing nodes, held at zero net
+charge, which lowers that integrator's feedback factor as in the top level; takes each final
+value at the end of a phase 2 lengthened to 75 ns, so that an error still decaying at the end
+of a normal phase counts; and steps each integrator from zero to full scale of each sign
+besides the step from -FS/2 to +FS/2. Top-level runs had shown the bench's earlier form passing
+steps that missed (see "Resonator's full-scale step slow at ss_hot" in the design-failure notes).

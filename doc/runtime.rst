@@ -194,16 +194,16 @@ Where it stands
 ---------------
 
 With the extracted DAC, the comparators' 4u/2u latch NMOS and the strobe window taken on to
-15 ns, the bench needs 1001 iterations a cycle at tt and 1000 to 1064 at the other corners. In
-the fresh-clone CI run of 2026-12-22 on this release, with the four corners side by side on 8
-cores, the 275-cycle runs took 4.36 to 4.71 s a cycle (1200 to 1294 s of CPU each, 82
-CPU-minutes for the four), and the whole CI run 23.3 minutes; its total CPU time was not
-measured. The earlier design's CI run that day took 127 CPU-minutes in all, 79 of them in the
-whole-circuit runs, so this one took about 130. The machine's speed varies by half as much
-again: a CI run of an earlier design on 2026-12-21 took 6.19 to 6.57 s a cycle. At that speed
-the whole CI run would take about 195 CPU-minutes, about 98 minutes on two cores against the
-120 allowed if the runs share both cores evenly; each whole-circuit run would take about 31
-minutes. The steps that got it there: the
+15 ns, the bench needs 1003 iterations a cycle at tt and 1002 to 1066 at the other corners. In
+the fresh-clone CI run of 2026-12-23 on this release, with the four corners side by side on 8
+cores, the 275-cycle runs took 4.64 to 5.09 s a cycle (1276 to 1399 s of CPU each, 89
+CPU-minutes for the four), and the whole CI run 24.3 minutes and 150 CPU-minutes (the user and
+system time of ``.ci/run`` under ``/usr/bin/time``). The integrator_step bench, which steps
+each integrator to full scale in three transients, took 3.2 to 3.8 minutes a corner in that
+run. The machine's speed varies: a CI run of an earlier design on 2026-12-21 took 6.19 to
+6.57 s a cycle, 1.29 times the slowest of this run. At that speed the whole CI run would take
+about 193 CPU-minutes, about 97 minutes on two cores against the 120 allowed if the runs share
+both cores evenly; each whole-circuit run would take about 30 minutes. The steps that got it there: the
 38-device clock generator, the DAC without buffer chains and the smaller flash (1081 to 836
 devices, 1465 to 1153 iterations a cycle), KLU (about 15%), the DAC's complement controls (11%),
 the truncation tolerance of 28 with breakpoints across both clock edges (20% fewer iterations),

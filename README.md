@@ -28,20 +28,18 @@ bias halved.
 
 The DAC is drawn, and every bench that holds it simulates its extracted netlist; the other
 blocks are schematics. Every figure names the run that made it. The block figures come from the
-fresh-clone `.ci/run` of 2026-12-22 on this release, which runs every bench at every corner;
-`signoff sim` runs of the comparator and flash benches that day gave the same figures to the
-last digit.
+fresh-clone `.ci/run` of 2026-12-23 on this release, which runs every bench at every corner.
 Rows that are not met or not built yet are in `signoff/pending`, with their reasons.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
 | OTA DC gain, worst of three, both bias settings (dB) | 66.7 | 66.0 | 62.8 | 65.0 | at least 60 |
-| Phase margin, each loop broken alone in each clock phase, worst (deg) | 67.2 | 72.7 | 70.7 | 62.1 | at least 60 |
+| Phase margin, each loop broken alone in each clock phase, worst (deg) | 67.2 | 73.4 | 70.7 | 62.1 | at least 60 |
 | Common-mode phase margin, worst (deg) | 54.4 | 61.3 | 55.3 | 54.0 | at least 45 |
-| Integrator settling to 0.1%, worst of three (ns) | 11.9 | 18.5 | 17.9 | 9.3 | at most 20 |
-| Integrator transfer against the ideal charge (%) | 0.32 | 0.26 | 0.19 | 0.12 | at most 0.5 |
-| Resonator swap on the block | 0.996 | 0.996 | 0.997 | 1.003 | 0.9 to 1.1 |
-| Start-up common-mode error, worst of both settings (mV) | 21.3 | 24.4 | 16.1 | 28.0 | at most 50 |
+| Integrator settling to 0.1%, worst of nine full-scale steps (ns) | 13.1 | 18.8 | 18.7 | 14.5 | at most 20 |
+| Integrator transfer against the ideal charge (%) | 0.32 | 0.29 | 0.17 | 0.12 | at most 0.5 |
+| Resonator swap on the block | 0.994 | 0.993 | 0.995 | 1.003 | 0.9 to 1.1 |
+| Start-up common-mode error, worst of both settings (mV) | 21.3 | 24.4 | 16.2 | 28.0 | at most 50 |
 | Summation weights c1 / c2 (c3 equals c2) | 0.9998 / 0.2506 | 1.0008 / 0.2508 | 1.0002 / 0.2507 | 0.9999 / 0.2507 | within 1% |
 | Flash threshold error, worst of top, middle, bottom (LSB) | 0.039 | 0.070 | 0.133 | 0.008 | within 0.15 |
 | Clock gaps, rising / falling edge (ns) | 0.211 / 0.131 | 0.290 / 0.197 | 0.233 / 0.145 | 0.153 / 0.082 | at least 0 |
@@ -60,18 +58,18 @@ cycles in fast mode, from the same CI run (8 cores, the four corners side by sid
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| sndr_db, OSR 16, planted 10% unit error | 47.4 | 46.7 | 46.7 | 59.4 | at least 40 (44 at tt) |
+| sndr_db, OSR 16, planted 10% unit error | 47.6 | 58.6 | 47.0 | 56.7 | at least 40 (44 at tt) |
 | The ideal loop for the same stimulus (dB) | 63.4 | 63.4 | 63.4 | 63.4 | |
-| cal_ratio | 0.9642 | 0.9473 | 0.9726 | 0.9981 | 0.8 to 1.2 |
-| Resonator pole k | 0.9965 | 0.9975 | 0.9964 | 1.0040 | 0.99 to 1.01 |
-| Power, vdda and vddd (mW) | 3.0957 | 1.7199 | 2.3892 | 4.9124 | at most 3.2 at tt |
-| CPU a cycle (s) | 4.39 | 4.71 | 4.53 | 4.36 | 6 at tt |
-| Newton iterations a cycle | 1001 | 1064 | 1024 | 1000 | |
+| cal_ratio | 0.9738 | 0.9460 | 0.9569 | 1.0005 | 0.8 to 1.2 |
+| Resonator pole k | 0.9951 | 0.9960 | 0.9943 | 1.0034 | 0.99 to 1.01 |
+| Power, vdda and vddd (mW) | 3.0958 | 1.7200 | 2.3893 | 4.9128 | at most 3.2 at tt |
+| CPU a cycle (s) | 4.64 | 5.09 | 4.79 | 4.87 | 6 at tt |
+| Newton iterations a cycle | 1003 | 1066 | 1022 | 1002 | |
 
 The CPU figures vary with the machine's speed: a CI run of an earlier design on 2026-12-21 took
 6.19 to 6.57 s a cycle. The bench places breakpoints from 2 to 15 ns after each rising edge,
 where the comparators decide ("Breakpoints across the strobe and the clock edges" in the plan
-changes), and needs 1001 iterations a cycle at tt.
+changes), and needs 1003 iterations a cycle at tt.
 
 The sequencer's power is not in these figures yet (it needs the sequencer's flow). Over 256
 cycles even the ideal loop's SNDR scatters from 47 to 73 dB with the tone's phase (an earlier
