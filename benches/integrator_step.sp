@@ -47,17 +47,18 @@ XCG clk phi1 phi1b phi2 phi2b phi1e phi2e strobe strobeb vddd 0 clockgen
 * Transfer k moves the input sampled in phase 1 of period k+2 (periods counted from 1). The
 * input changes 22 ns before that phase 1, or 3 ns after the clock rises where a measured
 * phase 2 comes first: a step of the input within it moved I1 by over 0.7 mV through the open
-* sampling switches. With I1[n] = I1[n-1] + u, I2[n] = I2[n-1]
-* + 2 I1[n-1] and R[n] = -R[n-1] + 2 I1[n-1], in steps of FS/4 from zero, the first run's
-* transfers take (I1, I2, R) through (-2, 0, 0), (0, -4, -4), (4, -4, 4), (0, 4, 4),
-* (-4, 4, -4), (0, -4, -4), (1, -4, 4), (0, -2, -2), (2, -2, 2) and (-2, 2, 2), so that
+* sampling switches. With I1[n] = I1[n-1] + u, I2[n] = I2[n-1] + 2 I1[n-1] and
+* R[n] = -R[n-1] + 2 I1[n-1], in steps of FS/4 from zero, the first run's transfers take
+* (I1, I2, R) through (-2, 0, 0), (0, -4, -4), (4, -4, 4), (0, 4, 4), (-4, 4, -4),
+* (0, -4, -4), (1, -4, 4), (0, -2, -2), (2, -2, 2) and (-2, 2, 2), so that
 *   transfer 3 steps I1 from 0 to +FS,
 *   transfer 5 steps I1 from 0 to -FS,
 *   transfer 10 steps I1 from +FS/2 to -FS/2, I2 from -FS/2 to +FS/2, and R from -FS/2
 *   (after its swap) to +FS/2,
-* and no output leaves +-FS. Each of these leaves no input that keeps every output within
-* +-FS over the next two transfers, so the steps of I2 and R from zero, with I1 going on by
-* FS/2 the same way, are the third transfer of two more runs: (0, 2, 2) and (0, -2, -2).
+* and no output leaves +-FS. After transfer 10 the next transfer would take R past full
+* scale whatever the input; after a step of I2 and R from zero to full scale, with I1 going
+* on by FS/2 the same way, it would take I2 past it. Those two steps are therefore the third
+* transfer of two more runs, with inputs (0, 2, 2) and (0, -2, -2).
 VUP usp 0 pwl(0 0.55
 + 78n 0.55 78.2n {0.55+q1*fs/8} 128n {0.55+q1*fs/8} 128.2n {0.55+q2*fs/8}
 + 178n {0.55+q2*fs/8} 178.2n {0.55+q3*fs/8} 303n {0.55+q3*fs/8} 303.2n {0.55+q4*fs/8}
