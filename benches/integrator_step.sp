@@ -89,7 +89,7 @@ XDAC s1p s1n vrefp vrefn vcm vcmi phi1 phi1b phi2 phi2b phi1e phi2e
 + vddd vddd vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 0 0 vddd vddd
 + vdda 0 dac
 XCW1 s1p 0 cparasitic c=60f $ DAC routing to the summing nodes, as in the top level
-XCW2 s1n 0 cparasitic c=60f
+XCW2 s1n 0 cparasitic c=60f $ as XCW1
 
 * summation, loaded by the flash
 XSU up un i1p i1n i2p i2n rp rn wp wn wreset vrefp vrefn phi1 phi1b phi2 phi2b phi2e vdda 0 summer
@@ -106,8 +106,8 @@ XCWR wreset 0 cap_cmim w=36.5u l=36.5u
 .ic v(xi1.xota.cmfb)=0.3 v(xi2.xota.cmfb)=0.3 v(xr.xota.cmfb)=0.3
 
 * time marks every 80 ps through the first 30 ns of each measured phase 2, while the other
-* cycles take longer steps; at ss_hot, marks every 20 ps moved no settling time by over
-* 0.02 ns, and no marks moved the resonator's by 1.3 ns
+* cycles take longer steps; in runs at ss_hot, marks every 20 ps moved no settling time by
+* over 0.02 ns, and without marks the resonator's moved by 1.3 ns
 VMARK1 mark1 0 pulse(0 1 226n 80p 80p 80p 320p 94)
 VMARK2 mark2 0 pulse(0 1 376n 80p 80p 80p 320p 94)
 VMARK3 mark3 0 pulse(0 1 676n 80p 80p 80p 320p 94)

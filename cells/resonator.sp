@@ -43,13 +43,13 @@ XFAp ap flip sumn vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36
 XKAn an keep sumn vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ in the loop, well below the cap impedance
 XFAn an flip sump vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ in the loop, well below the cap impedance
 XKBNp bp2 keepl outp vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ output swing needs both types
-XKBPp bp2 keeplb outp vcm sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on vcm, see above
+XKBPp bp2 keeplb outp vcm sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ twice the NMOS for the holes' mobility, well on vcm (see above)
 XFBNp bp2 flipl outn vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ output swing needs both types
-XFBPp bp2 fliplb outn vcm sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on vcm, see above
+XFBPp bp2 fliplb outn vcm sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ twice the NMOS for the holes' mobility, well on vcm (see above)
 XKBNn bn2 keepl outn vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ output swing needs both types
-XKBPn bn2 keeplb outn vcm sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on vcm, see above
+XKBPn bn2 keeplb outn vcm sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ twice the NMOS for the holes' mobility, well on vcm (see above)
 XFBNn bn2 flipl outp vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ output swing needs both types
-XFBPn bn2 fliplb outp vcm sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ well on vcm, see above
+XFBPn bn2 fliplb outp vcm sg13_lv_pmos w=24u l=0.13u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u $ twice the NMOS for the holes' mobility, well on vcm (see above)
 
 * orientation state, a master open in phi2 and a slave open in phi1
 * The latches are clocked by the two non-overlapping phases, so a change can't race

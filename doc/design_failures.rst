@@ -593,11 +593,11 @@ higher output into the lower. At 85 C and 0.70 V this loaded the OTA: the first-
 that holds the output rose from 29 mV (integrator 2, same OTA, same output) to 48 mV, and the
 last 10 mV decayed with a time constant of about 4 ns against 2.4 ns in integrator 2.
 
-Runs on the ss_hot deck that ``signoff sim`` writes, the resonator's step alone, each read by
-the error left 20 ns into the phase (1.1 mV as it stood): vdda at 1.2 V, 1.0 mV; the second
-stage's cascodes driven fully on, 1.4 mV; 2 pF on ota2's bias line and 1 pF on each cascode
-gate, 1.1 mV; the summation's load taken off the resonator, 3.0 mV; output switches three times
-as wide, 0.7 mV; wells on vdda, 0.3 mV the other way, settled in 13.9 ns.
+Runs of 2026-12-22 and 23 on the ss_hot deck that ``signoff sim`` writes, the resonator's step
+alone, each read by the error left 20 ns into the phase (1.1 mV as it stood): vdda at 1.2 V, 1.0
+mV; the second stage's cascodes driven fully on, 1.4 mV; 2 pF on ota2's bias line and 1 pF on
+each cascode gate, 1.1 mV; the summation's load taken off the resonator, 3.0 mV; output switches
+three times as wide, 0.7 mV; wells on vdda, 0.3 mV the other way, settled in 13.9 ns.
 
 Attempts, each with the integrator_step and ota benches:
 

@@ -200,10 +200,13 @@ cores, the 275-cycle runs took 4.64 to 5.09 s a cycle (1276 to 1399 s of CPU eac
 CPU-minutes for the four), and the whole CI run 24.3 minutes and 150 CPU-minutes (the user and
 system time of ``.ci/run`` under ``/usr/bin/time``). The integrator_step bench, which steps
 each integrator to full scale in three transients, took 3.2 to 3.8 minutes a corner in that
-run. The machine's speed varies: a CI run of an earlier design on 2026-12-21 took 6.19 to
-6.57 s a cycle, 1.29 times the slowest of this run. At that speed the whole CI run would take
-about 193 CPU-minutes, about 97 minutes on two cores against the 120 allowed if the runs share
-both cores evenly; each whole-circuit run would take about 30 minutes. The steps that got it there: the
+run. A second fresh-clone CI run that day, on the same design with a bench comment changed,
+gave the same figures and took 5.12 to 5.48 s a cycle (1407 to 1507 s each, 96 CPU-minutes for
+the four), 26.0 minutes and 161 CPU-minutes in all. The machine's speed varies: a CI run of an
+earlier design on 2026-12-21 took 6.19 to 6.57 s a cycle, 1.20 times the slowest of the second
+run. At that speed the whole CI run would take about 193 CPU-minutes, about 97 minutes on two
+cores against the 120 allowed if the runs share both cores evenly; the four whole-circuit runs
+alone would take about 115 CPU-minutes, about 30 minutes each. The steps that got it there: the
 38-device clock generator, the DAC without buffer chains and the smaller flash (1081 to 836
 devices, 1465 to 1153 iterations a cycle), KLU (about 15%), the DAC's complement controls (11%),
 the truncation tolerance of 28 with breakpoints across both clock edges (20% fewer iterations),

@@ -66,7 +66,8 @@ cycles in fast mode, from the same CI run (8 cores, the four corners side by sid
 | CPU a cycle (s) | 4.64 | 5.09 | 4.79 | 4.87 | 6 at tt |
 | Newton iterations a cycle | 1003 | 1066 | 1022 | 1002 | |
 
-The CPU figures vary with the machine's speed: a CI run of an earlier design on 2026-12-21 took
+The CPU figures vary with the machine's speed: a second fresh-clone CI run on 2026-12-23 gave
+the same figures at 5.12 to 5.48 s a cycle, and a CI run of an earlier design on 2026-12-21 took
 6.19 to 6.57 s a cycle. The bench places breakpoints from 2 to 15 ns after each rising edge,
 where the comparators decide ("Breakpoints across the strobe and the clock edges" in the plan
 changes), and needs 1003 iterations a cycle at tt.
